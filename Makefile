@@ -1,9 +1,13 @@
 PYTHON ?= python3
 CONFIG := signoff/lausc.toml
 
-.PHONY: all gmid netlists cosim test sim signoff clean
+.PHONY: all deps gmid netlists cosim test sim signoff clean
 
 all: cosim
+
+# install the Python packages that pyproject.toml names
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check ".[test,plot]"
 
 gmid:
 	$(PYTHON) tools/gmid.py --out gmid
@@ -16,10 +20,10 @@ cosim: build/cosim/lausc_cal_cosim.so
 build/cosim/lausc_cal_cosim.so: rtl/lausc_cal.sv rtl/lausc_cal_cosim.sv tools/build_cosim.sh
 	sh tools/build_cosim.sh
 
-test:
+test: deps
 	$(PYTHON) -m pytest -v tests
 
-sim: cosim
+sim: deps cosim
 	signoff sim $(CONFIG) step --corner tt
 	$(PYTHON) tools/plot_step.py build/signoff/lausc.sim.step/spec/step/tt doc/step_response.png
 

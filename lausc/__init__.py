@@ -1,6 +1,7 @@
 """lausc measurement code for the filter's benches."""
 
 from .measure import (
+    newton_per_cycle,
     offset_mv,
     read_trim_table,
     read_wrdata,
@@ -11,6 +12,7 @@ from .measure import (
 )
 
 __all__ = [
+    "newton_per_cycle",
     "offset_mv",
     "read_trim_table",
     "read_wrdata",

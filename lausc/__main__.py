@@ -6,6 +6,7 @@ Each command reads $SIGNOFF_DIR/<command>.txt unless a file is given:
   step    wrdata of the differential output: time, volts
   offset  wrdata of the differential output: time, volts
   trim    wrdata of the OTA input offset in volts on a scale of codes: code, volts
+  newton  the ngspice log with the 'Transient iterations' line of rusage
 
 Either wrdata layout is read (see read_wrdata). Samples are taken once a
 clock period from --first on.
@@ -21,6 +22,7 @@ import numpy as np
 
 from .measure import (
     CLOCK_HZ,
+    newton_per_cycle,
     offset_mv,
     read_trim_table,
     read_wrdata,
@@ -76,6 +78,20 @@ def run_trim(arguments):
     print(f"range_mv = {reach:.3f}")
 
 
+def run_newton(arguments):
+    path = Path(arguments.file) if arguments.file else None
+    if path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise ValueError("give a log, or set SIGNOFF_DIR to the folder that holds run.log")
+        path = Path(folder) / "run.log"
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read the log ({error.strerror})") from None
+    print(f"newton_per_cycle = {newton_per_cycle(text, arguments.time, arguments.period):.1f}")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="python3 -m lausc", description=__doc__,
                                   formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -97,6 +113,12 @@ def parser():
     offset = sampled("offset", "input-referred offset from the mean output", 10, run_offset)
     offset.add_argument("--gain", type=float, default=1.0, help="DC gain from the input to the output")
     offset.add_argument("--name", default="offset_mv", help="name of the printed figure")
+
+    newton = commands.add_parser("newton", help="Newton iterations a simulated clock cycle")
+    newton.add_argument("file", nargs="?", help="ngspice log (default $SIGNOFF_DIR/run.log)")
+    newton.add_argument("--time", type=float, required=True, help="simulated time of the transient, s")
+    newton.add_argument("--period", type=float, default=1.0 / CLOCK_HZ, help="clock period, s")
+    newton.set_defaults(run=run_newton)
 
     trim = commands.add_parser("trim", help="largest step and range of the trim DAC")
     trim.add_argument("file", nargs="?", help="record (default $SIGNOFF_DIR/trim.txt)")

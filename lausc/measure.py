@@ -109,6 +109,14 @@ def sample_per_cycle(t, v, t_first, period, count):
     if int(count) != count or count < 1:
         raise ValueError(f"the sample count must be a positive integer, not {count}")
     times = t_first + period * np.arange(int(count))
+
+    # Refuse the zeros that linearize writes after a run that stopped early
+    nonzero = np.flatnonzero(v != 0.0)
+    tail = nonzero[-1] + 1 if nonzero.size else 0
+    if tail < t.size and t[-1] - t[tail] >= period and t[tail] <= times[-1]:
+        raise ValueError(f"the waveform is exactly zero from {t[tail]:.9g} s to the end of the record, "
+                         f"as after a run that stopped (padded record)")
+
     if times[0] < t[0]:
         raise ValueError(f"the first sample at {times[0]:.9g} s lies before the record, which starts at {t[0]:.9g} s")
     if times[-1] > t[-1]:
@@ -225,6 +233,29 @@ def trim_figures(offset_by_code):
     step = float(np.max(np.abs(np.diff(offsets))))
     reach = min(abs(offsets[0] - offsets[MID_CODE]), abs(offsets[-1] - offsets[MID_CODE]))
     return step, float(reach)
+
+
+def newton_per_cycle(log_text, simulated_s, period=1.0 / CLOCK_HZ):
+    """Newton iterations a clock cycle, from the 'Transient iterations' line
+    that ngspice's rusage prints, over the simulated time in cycles."""
+    if not (math.isfinite(simulated_s) and simulated_s > 0):
+        raise ValueError(f"the simulated time must be positive, not {simulated_s}")
+    if not (math.isfinite(period) and period > 0):
+        raise ValueError(f"the clock period must be positive, not {period}")
+    counts = []
+    for number, line in enumerate(log_text.splitlines(), start=1):
+        if line.strip().startswith("Transient iterations ="):
+            word = line.split("=", 1)[1].strip()
+            if not word.isdigit():
+                raise ValueError(f"line {number} does not end in a count of iterations: {line.strip()[:60]!r}")
+            counts.append(int(word))
+    if not counts:
+        raise ValueError("the log holds no 'Transient iterations' line (rusage traniter was not run, or the run stopped)")
+    if len(counts) > 1:
+        raise ValueError(f"the log holds {len(counts)} 'Transient iterations' lines, so the run it counts is unclear")
+    if counts[0] == 0:
+        raise ValueError("the log counts no transient iterations")
+    return counts[0] / (simulated_s / period)
 
 
 def read_trim_table(path):

@@ -1,6 +1,8 @@
 * lausc level shifter, vddd to vdda
 
-.subckt lausc_levelup in out outb vddd vdda vss
+* Unbuffered shifter (out follows in, outb is its complement). The DAC code bits use it alone, since
+* their only load is a steering gate.
+.subckt lausc_levelup_bare in out outb vddd vdda vss
 
 * invert the input on the core supply
 Xinvn inb in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -8,10 +10,16 @@ Xinvp inb in vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 
 * pull-downs see only vddd on the gate (0.36 V over Vth at ss, -40 C), so they are wide and the
 * cross-coupled loads are long and narrow to let them win
-Xpdx x in vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xpdy y inb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xpux x y vdda vdda sg13_hv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xpuy y x vdda vdda sg13_hv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xpdx outb in vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xpdy out inb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xpux outb out vdda vdda sg13_hv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xpuy out outb vdda vdda sg13_hv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends
+
+.subckt lausc_levelup in out outb vddd vdda vss
+
+* shift
+Xshift in y x vddd vdda vss lausc_levelup_bare
 
 * buffer both outputs
 Xoutn out x vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -10,14 +10,14 @@ Xlu_cal cal calh calhb vddd vdda vss lausc_levelup
 Xlu_clear clear clearh clearhb vddd vdda vss lausc_levelup
 Xlu_hold hold holdh holdhb vddd vdda vss lausc_levelup
 Xlu_strobe strobe strobeh strobehb vddd vdda vss lausc_levelup
-Xlu_d0 code0 d0 d0b vddd vdda vss lausc_levelup
-Xlu_d1 code1 d1 d1b vddd vdda vss lausc_levelup
-Xlu_d2 code2 d2 d2b vddd vdda vss lausc_levelup
-Xlu_d3 code3 d3 d3b vddd vdda vss lausc_levelup
-Xlu_d4 code4 d4 d4b vddd vdda vss lausc_levelup
-Xlu_d5 code5 d5 d5b vddd vdda vss lausc_levelup
-Xlu_d6 code6 d6 d6b vddd vdda vss lausc_levelup
-Xlu_d7 code7 d7 d7b vddd vdda vss lausc_levelup
+Xlu_d0 code0 d0 d0b vddd vdda vss lausc_levelup_bare
+Xlu_d1 code1 d1 d1b vddd vdda vss lausc_levelup_bare
+Xlu_d2 code2 d2 d2b vddd vdda vss lausc_levelup_bare
+Xlu_d3 code3 d3 d3b vddd vdda vss lausc_levelup_bare
+Xlu_d4 code4 d4 d4b vddd vdda vss lausc_levelup_bare
+Xlu_d5 code5 d5 d5b vddd vdda vss lausc_levelup_bare
+Xlu_d6 code6 d6 d6b vddd vdda vss lausc_levelup_bare
+Xlu_d7 code7 d7 d7b vddd vdda vss lausc_levelup_bare
 
 * four-phase clock, gated by cal; the CMFB phases run always
 Xclkgen clkh calh p1 p1b p1a p1ab p2 p2b p2a p2ab c1 c1b c2 c2b vdda vss lausc_clkgen

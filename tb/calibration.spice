@@ -11,7 +11,7 @@ Vsn sn vss {vdd/2}
 .tran 10n {tlast} 0 50n uic
 
 .control
-save outp outn ready rst_n vdda#branch
+save outp outn ready rst_n vdda#branch vimeas#branch iref
 run
 
 * clock cycles from reset release to ready
@@ -20,14 +20,22 @@ meas tran t_ready when v(ready)=0.6 rise=1
 let ready_cycles = ceil((t_ready - t_release) / 1u)
 echo "ready_cycles = $&ready_cycles"
 
-* supply current over ten cycles after ready
+* reference current and its pin voltage from the bench mirror
+meas tran iref_avg avg i(vimeas) from=90u to=100u
+meas tran iref_pin avg v(iref) from=90u to=100u
+let iref_ua = 1e6 * iref_avg
+let iref_v = iref_pin
+echo "iref_ua = $&iref_ua"
+echo "iref_v = $&iref_v"
+
+* supply current over ten cycles after ready, with the reference current
 meas tran idd_avg avg i(vdda) from=90u to=100u
-let idd_ma = -1000 * idd_avg
+let idd_ma = 1000 * (iref_avg - idd_avg)
 echo "idd_ma = $&idd_ma"
 
 * differential output for the offsets before and after trim
 let out = v(outp) - v(outn)
-linearize out
 wrdata offset.txt out
+rusage traniter tranpoints
 .endc
 .end

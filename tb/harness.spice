@@ -7,11 +7,12 @@
 Vdda vdda 0 pwl(0 {vdda_start} {tramp} {vdd})
 Vddd vddd 0 {vdd_core}
 Vss vss 0 0
-* The 10 uA reference comes from a PMOS mirror on vdda, as the chip's own reference would. An ideal
-* source has no compliance, and the solver then drove iref anywhere at the clock edges.
+* The 10 uA reference comes from a PMOS mirror on a copy of vdda, as the chip's own reference would.
+* An ideal source has no compliance, and the solver then drove iref anywhere at the clock edges.
+Vddref vddref 0 pwl(0 {vdda_start} {tramp} {vdd})
 Isink mref vss 10u
-Xmref mref mref vdda vdda sg13_hv_pmos w=20u l=4u ng=2 as=3.8p ad=3.8p ps=22u pd=22u
-Xmout irefm mref vdda vdda sg13_hv_pmos w=20u l=4u ng=2 as=3.8p ad=3.8p ps=22u pd=22u
+Xmref mref mref vddref vddref sg13_hv_pmos w=20u l=4u ng=2 as=3.8p ad=3.8p ps=22u pd=22u
+Xmout irefm mref vddref vddref sg13_hv_pmos w=20u l=4u ng=2 as=3.8p ad=3.8p ps=22u pd=22u
 Vimeas irefm iref 0
 Cloadp outp vss 2p
 Cloadn outn vss 2p

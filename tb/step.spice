@@ -12,7 +12,7 @@ save outp outn ready
 run
 meas tran t_ready when v(ready)=0.6 rise=1
 let out = v(outp) - v(outn)
-linearize out
 wrdata step.txt out
+rusage traniter tranpoints
 .endc
 .end

@@ -1,18 +1,22 @@
 lausc harmonic distortion
 * 3.26 Vpp differential in gives 3 Vpp out, since |H| = 0.9216 at 3.90625 kHz.
-* One 256-cycle period is sampled at the end of p2, after ready and 166 cycles of settling.
-.param trel=10.2u amp=0.815 ftone=3.90625k
-Vsp sp vss sin({vdd/2} {amp} {ftone})
-Vsn sn vss sin({vdd/2} {-amp} {ftone})
+* The filter starts from a cleared integrator when cal falls at 83.5 us, and its first input sample is
+* taken at 84 us. The tone's phase puts the steady-state output sample before that at zero, so the
+* filter starts on its steady state and the linear transient is nil. One 256-cycle period is sampled
+* at the end of p2 from 100 cycles later, which would leave less than -90 dBc even from a one-sample
+* error in that start.
+.param trel=10.2u amp=0.815 ftone=3.90625k phase=85.426
+Vsp sp vss sin({vdd/2} {amp} {ftone} 0 0 {phase})
+Vsn sn vss sin({vdd/2} {-amp} {ftone} 0 0 {phase})
 .include harness.spice
-.tran 10n 507u 0 50n uic
+.tran 10n 440u 0 50n uic
 
 .control
 save outp outn ready
 run
 meas tran t_ready when v(ready)=0.6 rise=1
 let out = v(outp) - v(outn)
-linearize out
 wrdata thd.txt out
+rusage traniter tranpoints
 .endc
 .end

@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 from lausc import (
+    newton_per_cycle,
     offset_mv,
     read_trim_table,
     read_wrdata,
@@ -406,3 +407,58 @@ def test_cli_fails_on_a_missing_default_record(tmp_path):
     result = lausc("thd", "--first", 1e-6, folder=tmp_path)
     assert result.returncode == 1
     assert "thd.txt" in result.stderr
+
+
+# Iteration count
+
+def test_newton_per_cycle_of_a_log():
+    text = (CASES / "newton_log.txt").read_text()
+    assert newton_per_cycle(text, 270e-6) == pytest.approx(1100.0)
+    assert newton_per_cycle(text, 270e-6, period=2e-6) == pytest.approx(2200.0)
+
+
+@pytest.mark.parametrize("text, simulated, message", [
+    ("Transient iterations = 1000\nTransient iterations = 2000\n", 1e-6, "2 'Transient iterations' lines"),
+    ("Transient iterations = 0\n", 1e-6, "no transient iterations"),
+    ("ready_cycles = 74\n", 1e-6, "no 'Transient iterations' line"),
+    ("Transient iterations = 1000\n", 0.0, "must be positive"),
+    ("Transient iterations = 1000\n", float("nan"), "must be positive"),
+])
+def test_newton_per_cycle_rejects_bad_input(text, simulated, message):
+    with pytest.raises(ValueError, match=message):
+        newton_per_cycle(text, simulated)
+
+
+def test_cli_newton_from_signoff_dir(tmp_path):
+    shutil.copy(CASES / "newton_log.txt", tmp_path / "run.log")
+    assert figures(lausc("newton", "--time", 270e-6, folder=tmp_path)) == {"newton_per_cycle": 1100.0}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("broken_log_stopped.txt", "no 'Transient iterations' line"),
+    ("broken_log_garbled.txt", "does not end in a count"),
+    ("no_such_log.txt", "cannot read the log"),
+])
+def test_cli_newton_fails_with_a_message(name, message):
+    result = lausc("newton", CASES / name, "--time", 270e-6)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert " = " not in result.stdout
+
+
+# Records of runs that stopped
+
+def test_samples_refuse_a_padded_record():
+    time, values = generate.offset_case()
+    values = values.copy()
+    values[time >= 24e-6] = 0.0
+    with pytest.raises(ValueError, match="exactly zero from"):
+        sample_per_cycle(time, values, 0.75e-6, 1e-6, 30)
+    # The samples before the padding are still read
+    assert sample_per_cycle(time, values, 0.75e-6, 1e-6, 20) == pytest.approx(np.full(20, -3.5e-4), abs=2e-5)
+
+
+def test_cli_offset_refuses_a_padded_record():
+    result = lausc("offset", CASES / "broken_padded.txt", "--first", 0.75e-6, "--count", 30)
+    assert result.returncode == 1
+    assert "exactly zero" in result.stderr

@@ -85,6 +85,16 @@ def trim_case(wide_step_code, narrow_end):
     return codes.astype(float), offsets
 
 
+def ngspice_log(iterations):
+    """The end of an ngspice batch log after rusage traniter tranpoints."""
+    return ("Note: Simulation executed from .control section\n"
+            "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n\n"
+            "ready_cycles = 7.400000000e+01\n"
+            f"Transient iterations = {iterations}\n"
+            "Transient timepoints = 81234\n"
+            "Total analysis time (seconds) = 812.3\n")
+
+
 def write_all(folder=HERE):
     folder = Path(folder)
     wrdata(folder / "thd_tone.txt", *tone_case())
@@ -108,6 +118,18 @@ def write_all(folder=HERE):
     values[70] = float("nan")
     wrdata(folder / "broken_nan.txt", time, values)
     (folder / "broken_empty.txt").write_text("")
+
+    # A run that stopped at 24 us, padded with zeros to its end by linearize
+    time, values = offset_case()
+    values = values.copy()
+    values[time >= 24e-6] = 0.0
+    wrdata(folder / "broken_padded.txt", time, values)
+
+    # Logs for the iteration count: 270 us at 1,100 iterations a cycle
+    (folder / "newton_log.txt").write_text(ngspice_log(297000))
+    (folder / "broken_log_stopped.txt").write_text(ngspice_log(297000).split("Transient iterations")[0]
+                                                    + "doAnalyses: TRAN:  Timestep too small\n")
+    (folder / "broken_log_garbled.txt").write_text(ngspice_log(297000).replace("= 297000", "= 29#000"))
 
 
 if __name__ == "__main__":
