@@ -14,6 +14,7 @@ gmid:
 
 netlists:
 	$(PYTHON) tools/filter_netlist.py --out spice/lausc_filter_caps.spice
+	$(PYTHON) tools/clock_pwl.py --out tb/clock.spice
 
 cosim: build/cosim/lausc_cal_cosim.so
 

@@ -133,3 +133,39 @@ A clock generator with RC delays on falling edges only (set aside on branch ``cl
    section does. Both RC clock generators failed often after power-up, while the MOS-only one has failed
    only at the first clock edge at slow_cold, so the rppd model (an r3_cmc device with a thermal node) is
    the next suspect, not yet tested; the MOS-only clock generator stays in place.
+
+Calibration runs stopped at the start of rising clock edges
+   With the reference fed through the PMOS mirror, the calibration deck cut to 90 us (run by ngspice
+   outside signoff, tt, seeds 1 to 9) stopped with 'timestep too small' in sample 5 at 31.5 us, the
+   strobe edge of the bit 6 trial, and in sample 8 at 44.5 us, an open-loop cycle of the bit 4 trial.
+   Both stops fall at the very start of a rising clock edge. The pulse source of the old harness posted
+   no breakpoint at the end of its rise in 17 of the first 90 periods (31, 34, 36, 39, 41, 44 and on up
+   to 87). These are the same periods in every sample, and a deck of the source and one RC load shows
+   them too. At those edges the first step after the rise starts was a tenth of the step before, up to 5
+   ns, and it covered the whole 1 ns rise. Newton has to move the clock level shifter and the clock
+   generator through the edge in that one step. In sample 5 that step ended with NaN node voltages, and
+   the retries, down to a step of 6e-20 s, reported NaN as well. The outcome depends on the sample's
+   exact state, because a change of 1e-5 in the reference current 50 ns before that edge let sample 5
+   pass. The stops at 41.5 us and 82.5 us recorded earlier for sample 3 also fall on such edges.
+
+   The harness now takes its clock from a PWL that lists every corner (``tb/clock.spice``, typed out by
+   ``tools/clock_pwl.py`` for 520 cycles). The first step of every edge is then 100 ps, as it was at the
+   other edges before. The waveform is the same, and sample 1 gave the same output (158.8 uV at 89.47
+   us) and the same ready time as with the pulse source.
+
+The startup bench stopped at 3.16 us with the reference mirror
+   ``signoff sim`` of the startup bench at tt stopped with 'timestep too small' at 3.16 us, naming
+   ``mref``. While vdda ramped up from zero, the mirror could not carry 10 uA, and the plain current
+   source in the harness pulled ``mref`` down to -1 V. The stop came as ``mref`` rose back through 0 V,
+   and the same deck with the pulse clock passed by chance with the same -1 V dip. The sink is now a
+   behavioural source of 10 uA times tanh(V(mref)/0.1 V), which gives way below about 0.3 V and is
+   exactly 10 uA at the 2.27 V where ``mref`` sits once vdda is up. With it, the startup bench (signoff
+   sim) gave a common-mode error of 3.04, 2.36 and 4.23 mV at tt, slow_cold and fast_hot.
+
+'trouble with node' names the first failing node of the netlist
+   ngspice checks convergence node by node in netlist order and names the first node that fails (see
+   ``NIconvTest`` in its ``src/maths/ni/niconv.c``). The harness defines the reference before the
+   circuit, so ``iref`` was the first node not held by a voltage source, and ``mref`` is now. A stop
+   that names either node therefore says nothing about where Newton failed. With ``set ngdebug`` in the
+   control section, sample 5 reported ``mref`` as NaN at each retry. Locate a stop by its time and the
+   events at that time instead.

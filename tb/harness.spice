@@ -8,9 +8,11 @@ Vdda vdda 0 pwl(0 {vdda_start} {tramp} {vdd})
 Vddd vddd 0 {vdd_core}
 Vss vss 0 0
 * The 10 uA reference comes from a PMOS mirror on a copy of vdda, as the chip's own reference would.
-* An ideal source has no compliance, and the solver then drove iref anywhere at the clock edges.
+* An ideal source has no compliance, and the solver then drove iref anywhere at the clock edges. The
+* sink gives way below about 0.3 V: a plain current source drove mref to -1 V while vdda ramped up in
+* the startup bench, and that run stopped at 3.16 us as mref came back through 0 V.
 Vddref vddref 0 pwl(0 {vdda_start} {tramp} {vdd})
-Isink mref vss 10u
+Bsink mref vss i=10u*tanh(v(mref,vss)/0.1)
 Xmref mref mref vddref vddref sg13_hv_pmos w=20u l=4u ng=2 as=3.8p ad=3.8p ps=22u pd=22u
 Xmout irefm mref vddref vddref sg13_hv_pmos w=20u l=4u ng=2 as=3.8p ad=3.8p ps=22u pd=22u
 Vimeas irefm iref 0
@@ -18,7 +20,10 @@ Cloadp outp vss 2p
 Cloadn outn vss 2p
 
 * clock and reset from 100 ohm drivers with 1 ns edges; rising clock edges at 0.5 us + k us
-Vclk clks vss pulse(0 {vdd_core} 0.5u 1n 1n 499n 1u)
+* The clock lists every edge in a PWL (tools/clock_pwl.py, 520 cycles). In 17 of the first 90 periods
+* a pulse source posted no breakpoint at the end of its rise, so ngspice took the whole rise in one
+* step of up to 5 ns, and two calibration runs stopped there.
+.include $ROOT/tb/clock.spice
 Rclk clks clk 100
 Vrst rsts vss pwl(0 0 {trel} 0 {trel + 1n} {vdd_core})
 Rrst rsts rst_n 100

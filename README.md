@@ -105,7 +105,7 @@ Run the tests of the measurement code:
 |---|---|
 | `spice/` | one hand-written subcircuit a block; `lausc_filter_caps.spice` is typed out by `tools/filter_netlist.py` |
 | `rtl/lausc_cal.sv` | calibration logic; `lausc_cal_cosim.sv` wraps it for ngspice's `d_cosim` |
-| `tb/` | plain ngspice benches, one a figure group; `harness.spice` holds the whole-circuit sources and loads |
+| `tb/` | plain ngspice benches, one a figure group; `harness.spice` holds the whole-circuit sources and loads, and `clock.spice` (typed out by `tools/clock_pwl.py`) its clock |
 | `lausc/` | measurement code used by the benches (THD, time constant, offset, trim) |
 | `gmid/` | gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, made by `make gmid` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
