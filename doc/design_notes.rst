@@ -169,3 +169,96 @@ The startup bench stopped at 3.16 us with the reference mirror
    that names either node therefore says nothing about where Newton failed. With ``set ngdebug`` in the
    control section, sample 5 reported ``mref`` as NaN at each retry. Locate a stop by its time and the
    events at that time instead.
+
+Clock generator set the cost of every whole-circuit run
+   A profiling deck (the calibration deck cut to 19 us and run by ngspice outside signoff, counted over
+   the cycles from 11 to 19 us) put nearly all of its timepoints in the 40 ns after each clk edge.
+   With the long-channel delay chains, each edge moved 20 to 30 gates in five separate bursts, and
+   every burst costs timepoints whatever its speed.
+
+   The clock generator now moves in three groups an edge: the advanced phase that ends, its main and
+   CMFB phases one advance later, and every output of the new phase together after the non-overlap.
+   Each delay is a narrow long-channel device with its gate at a rail, which charges a MIM unit at a
+   current that stays within 10 % over the corners, squared by one gate. The advance is timed from the
+   clk edge and the non-overlap from the main phase that has just turned off, and each delay acts on
+   one edge only. The block has 82 MOS instead of 128. The same deck gives, per cycle:
+
+   =========  ========================  ========================  ========================
+   Corner     Newton iterations         Timepoints                Accepted timepoints
+              (before, after)           (before, after)           (before, after)
+   =========  ========================  ========================  ========================
+   tt         3,505, 2,080              948, 558                  662, 396
+   slow_cold  3,418, 2,025              930, 551                  644, 391
+   fast_hot   3,642, 1,989              983, 539                  683, 392
+   =========  ========================  ========================  ========================
+
+   None of these runs stopped. The aim of 1,200 iterations was not reached. With the twelve outputs
+   held (a profiling variant only) the same deck takes 654 iterations a cycle at tt, and with ideal
+   c1 and c2 pulses at the same times 1,000, so the generator's own gates still cost about 1,000.
+   Drivers that square the ramps themselves saved another 5 % but gave 5 to 7 ns edges, and positive
+   feedback onto the ramps stopped the deck with 'timestep too small' at 4.0 us.
+
+   The clkgen bench (signoff sim, 2026-12-24) gives:
+
+   =====================================  ===========  =======  ======  =========  ==========
+   Corner                                 Non-overlap  Advance  Glitch  Slowest    vdda
+                                          (ns)         (ns)             edge (ns)  current (uA)
+   =====================================  ===========  =======  ======  =========  ==========
+   tt                                     7.39         6.37     0       2.12       10.3
+   slow_cold                              7.35         6.28     0       2.36       8.5
+   fast_hot                               8.23         7.02     0       2.21       12.8
+   fast_hot at 3.0 V                      10.23        8.71     0       2.56       10.0
+   ss, 3.0 V, -40 C, res and cap bcs      6.04         5.01     0       2.33       8.2
+   ff, 3.6 V, 125 C, res and cap wcs      9.83         8.56     0       2.27       13.6
+   =====================================  ===========  =======  ======  =========  ==========
+
+   The period is 999.98 to 1000.00 ns everywhere. The last two rows come from a configuration outside
+   the repository with those two corners added.
+
+   This generator is now the one in ``spice/lausc_clkgen.spice``. Over whole runs, start-up and the
+   search included, the whole-circuit decks count 2,500 to 2,600 Newton iterations a cycle at every
+   corner (``doc/simulation_cost.rst``), against 2,080 in the profiling window above, which holds only
+   calibration cycles. The aim of 1,200 stays open.
+
+Whole-circuit runs past 30 us stopped at rising clk edges
+   On the branch of this clock generator, 60 us runs of the profiling deck stopped with 'timestep too
+   small' on the first step after a rising clk edge, at 31.5 us at tt and 46.5 us at slow_cold. Those
+   runs still took their clock from the pulse source that posted no breakpoint at the end of some rises
+   (the entry on calibration runs below). With the clock from the PWL and this generator, the
+   calibration deck ran to its end at all three corners and in mismatch samples 3, 5 and 8, and the
+   step deck at slow_cold passed its first clock edge and ran to its end (signoff sim, 2026-12-25).
+
+Tolerance reltol=1e-3 stopped both typical decks at 12.51 us
+   With ``reltol=1e-3`` in place of ``1e-4`` (signoff sim of the calibration and step benches at tt,
+   from a copy of the configuration, 2026-12-24), both runs stopped with 'timestep too small' at
+   12.5114 us, 11 ns after a rising clk edge, while the clock generator turns phase 1 on. The sign-off
+   keeps ``reltol=1e-4``; a looser tolerance needs a robust run first and then the comparison with
+   ``reltol=1e-5`` that the plan asks for.
+
+THD run at tt stops at 102.019 us with NaN node voltages (open)
+   The THD deck at tt (signoff sim, 2026-12-25) stopped with 'timestep too small', cause unrecorded,
+   at 102.019 us: 19 ns after a falling clk edge, while the ramp of the phase-2 delay crosses the
+   threshold of its squaring inverter and before p2 rises. The same deck run again by ngspice with
+   ``set ngdebug`` stopped at the same point with the same count of 488,736 Newton iterations, and
+   reported node ``mref`` (the first node that ngspice checks) as NaN at each retry. Up to its last
+   accepted point, 102.018675 us, the run had taken about 243,000 iterations, so some 245,000 were
+   spent on the retries at that one point, down to a step of 6e-20 s, each giving NaN again.
+
+   A ``stop when`` point or a later output start (``.tran`` tstart) changes the steps that follow: a
+   run with tstart at 101.5 us accepted points past 102.019 us until its own stop point at 102.0186 us
+   halted it there, so the stop depends on the exact sequence of steps. In that run, and in one that
+   saved every node, the node voltages at the last accepted point are all finite and within 0.01 V of
+   the rails. Not yet found: which
+   device first returns NaN. A likely reason why a retry at a smaller step does not start afresh, read
+   in ngspice's source and not yet shown in this run: the OSDI models (PSP103 here) evaluate at the
+   previous Newton iterate (``prev_solve`` is ``CKTrhsOld`` in ``src/osdi/osdiload.c``), where the
+   built-in models predict their voltages from the accepted states after a rejected step, so one NaN
+   iterate would stay in every retry.
+
+   Mismatch sample 15 of the calibration deck (signoff sim of the calibration bench at tt with its 20
+   samples, 2026-12-25) stopped the same way, 'cause unrecorded', at 86.509 us: 9 ns after a rising clk
+   edge, in the run phase after calibration. The other 19 samples and the three corners ran to their
+   end. The measurement code refused the record of sample 15 as ending before its window. Until the
+   cause is found, the THD row (tt) and the offset_mismatch row (sample 15) are in ``signoff/pending``
+   with this reason.
+

@@ -60,8 +60,8 @@ First review
      - moderate
      - A budget in simulated cycles (0.25 CPU seconds a whole-circuit cycle), a shorter untrimmed run,
        and planted circuit faults aimed at block benches.
-     - CPU seconds per cycle of each whole-circuit deck, recorded in ``doc/design_notes.rst``; ``.ci/run``
-       prints its total time.
+     - ``newton_per_cycle`` and ``analysis_s_per_cycle``, printed by each whole-circuit deck and recorded
+       in ``doc/simulation_cost.rst``; ``.ci/run`` prints its total time.
    * - 7
      - With seven cycles a bit, the strobe either shares an edge with ``clear`` rising or the open-loop
        window shrinks to 4 us.

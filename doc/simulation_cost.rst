@@ -1,12 +1,19 @@
 Simulation cost
 ===============
 
-The plan allows 0.25 CPU seconds for each simulated cycle of a whole-circuit deck, so that every
-whole-circuit run of the sign-off fits in 30 minutes of CI on 8 cores. The whole circuit as built is far
-over that budget, and this page records by how much.
+The whole circuit is the project's slowest simulation, so its cost is counted in Newton iterations a
+simulated clock cycle, a count that repeats on any machine. Every whole-circuit deck ends with ngspice's
+``rusage traniter tranpoints time``, and ``python3 -m lausc newton`` turns that into
+``newton_per_cycle`` (iterations over the simulated time in cycles) and ``analysis_s_per_cycle``
+(ngspice's 'Total analysis time' over the same cycles, which depends on the machine and on how many
+runs share it). The plan's budget is 0.25 CPU s a cycle in the first issue and 1,200 iterations a cycle
+in its CI row; both are far off.
 
-Whole-circuit decks at typical
-------------------------------
+Newton iterations a cycle
+-------------------------
+
+From ``signoff sim`` of one bench at one corner (2026-12-24 and 25, with the clock generator of
+``spice/lausc_clkgen.spice`` and the PWL clock), over the whole run, start-up included:
 
 .. list-table::
    :header-rows: 1
@@ -14,46 +21,53 @@ Whole-circuit decks at typical
    * - Deck
      - Cycles a run
      - Runs in a sign-off
-     - CPU s a cycle
-     - Where the figure comes from
+     - tt
+     - slow_cold
+     - fast_hot
+   * - ``calibration``
+     - 270
+     - 23 (3 corners, 20 samples)
+     - 2,589
+     - 2,570
+     - 2,495
    * - ``step``
      - 250
      - 3
-     - 11.8
-     - the step deck at tt run by ngspice outside signoff, 2,958 s for 250 us, with ``xtrtol=7``
-   * - ``calibration``
-     - 270
-     - 23
-     - about 11 (not measured alone)
-     - the same circuit and settings as ``step``
+     - see CI below
+     - 2,614
+     - see CI below
    * - ``thd``
-     - 507
+     - 440
      - 3
-     - about 11 (not measured alone)
-     - the same circuit and settings as ``step``
+     - stopped at 102 us (``doc/design_notes.rst``)
+     - see CI below
+     - see CI below
    * - ``startup``
      - 30
      - 3
-     - 9.2 (277 s of run time for 30 us, with 8 runs sharing 8 cores)
-     - the ``.ci/run`` of commit 1da0d01 on 2026-12-24
+     - 1,964
+     - 1,890
+     - 1,895
 
-Where the time goes
--------------------
+The 20 mismatch samples of the calibration deck at tt (signoff sim with its samples, samples 16 to 20
+run by ngspice from the same deck) counted 2,547 to 2,614 in the 19 runs that reached their end;
+sample 15 stopped at 86.5 us (``doc/design_notes.rst``).
 
-A whole-circuit run of 8 us at tt (a profiling deck, not part of the sign-off) took 72 CPU s with the
-clock generator, and 20 CPU s with its twelve outputs replaced by ideal pulse sources, a replacement used
-for that measurement only. About 80 % of the time is model evaluation; the timepoints crowd into the 50 ns
-after each clock edge, with about five Newton iterations each. ngspice sets ``trtol`` to 1 when XSPICE
-devices are present, and ``xtrtol=7`` restores the usual value, which halved the number of timepoints.
+The first circuit, with the long-channel delay chains in its clock generator, counted about 3,500 a
+cycle (profiling deck, cycles 11 to 19 us after reset release). ``doc/design_notes.rst`` records the
+clock generator that cut this, the tolerance ``reltol=1e-3`` that stopped both typical decks at
+12.51 us, and what was measured of where the iterations go.
 
-A clock generator with RC delays from rppd resistors and MIM capacitors brought the profiling deck to
-28 CPU s, but with it most calibration runs stopped with 'timestep too small' at a rising clock edge:
-9 of the first 16 started in one sign-off, and 15 of 20 in another with ``rshunt=1e12``. Neither ``rshunt=1e12``, ``gmin=1e-10``, ``itl4=100`` nor ``vntol=1e-5`` made every run
-pass, so the first clock generator stays in place, and the calibration and THD rows stay pending.
+Time an iteration
+-----------------
+
+A 20 us cut of the calibration deck (mismatch sample 3, run by ngspice with 11 runs sharing the 8
+cores) took 110 s of analysis time for 44,700 iterations with the default sparse solver and 101 s with
+KLU: 2.3 to 2.5 ms an iteration. PSP103 gives each transistor some seven internal nodes, so the matrix
+of 317 transistors, 224 MIM units and the logic has about 2,800 unknowns, and model evaluation takes
+most of the time. KLU saves 9 %, too little to change the trajectories of every run for it.
 
 CI
 --
 
-``.ci/run`` took 3,056 s in total (the run of commit 1da0d01 on 2026-12-24), against an aim of 30
-minutes; the three step runs, at about 50 minutes each, set its length. The calibration and THD runs are held to 3 minutes each, so
-they fail by time-out and stand in ``signoff/pending``.
+See the figures of the CI run below.

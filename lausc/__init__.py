@@ -1,6 +1,7 @@
 """lausc measurement code for the filter's benches."""
 
 from .measure import (
+    analysis_seconds,
     newton_per_cycle,
     offset_mv,
     read_trim_table,
@@ -12,6 +13,7 @@ from .measure import (
 )
 
 __all__ = [
+    "analysis_seconds",
     "newton_per_cycle",
     "offset_mv",
     "read_trim_table",

@@ -6,7 +6,8 @@ Each command reads $SIGNOFF_DIR/<command>.txt unless a file is given:
   step    wrdata of the differential output: time, volts
   offset  wrdata of the differential output: time, volts
   trim    wrdata of the OTA input offset in volts on a scale of codes: code, volts
-  newton  the ngspice log with the 'Transient iterations' line of rusage
+  newton  the ngspice log with the 'Transient iterations' and 'Total analysis
+          time' lines of rusage
 
 Either wrdata layout is read (see read_wrdata). Samples are taken once a
 clock period from --first on.
@@ -22,6 +23,7 @@ import numpy as np
 
 from .measure import (
     CLOCK_HZ,
+    analysis_seconds,
     newton_per_cycle,
     offset_mv,
     read_trim_table,
@@ -89,7 +91,12 @@ def run_newton(arguments):
         text = path.read_text(errors="replace")
     except OSError as error:
         raise ValueError(f"{path}: cannot read the log ({error.strerror})") from None
-    print(f"newton_per_cycle = {newton_per_cycle(text, arguments.time, arguments.period):.1f}")
+    cycles = arguments.time / arguments.period
+    per_cycle = newton_per_cycle(text, arguments.time, arguments.period)
+    seconds = analysis_seconds(text)
+    print(f"newton_per_cycle = {per_cycle:.1f}")
+    # ngspice's analysis time, which depends on the machine and its load: a record, held to no row
+    print(f"analysis_s_per_cycle = {seconds / cycles:.3f}")
 
 
 def parser():
@@ -114,7 +121,7 @@ def parser():
     offset.add_argument("--gain", type=float, default=1.0, help="DC gain from the input to the output")
     offset.add_argument("--name", default="offset_mv", help="name of the printed figure")
 
-    newton = commands.add_parser("newton", help="Newton iterations a simulated clock cycle")
+    newton = commands.add_parser("newton", help="Newton iterations and analysis seconds a simulated clock cycle")
     newton.add_argument("file", nargs="?", help="ngspice log (default $SIGNOFF_DIR/run.log)")
     newton.add_argument("--time", type=float, required=True, help="simulated time of the transient, s")
     newton.add_argument("--period", type=float, default=1.0 / CLOCK_HZ, help="clock period, s")

@@ -258,6 +258,26 @@ def newton_per_cycle(log_text, simulated_s, period=1.0 / CLOCK_HZ):
     return counts[0] / (simulated_s / period)
 
 
+def analysis_seconds(log_text):
+    """ngspice's 'Total analysis time (seconds)' from the rusage time line of a log."""
+    found = []
+    for number, line in enumerate(log_text.splitlines(), start=1):
+        if line.strip().startswith("Total analysis time (seconds) ="):
+            word = line.split("=", 1)[1].strip()
+            try:
+                value = float(word)
+            except ValueError:
+                raise ValueError(f"line {number} does not end in a time: {line.strip()[:60]!r}") from None
+            if not (math.isfinite(value) and value > 0):
+                raise ValueError(f"line {number} gives an analysis time of {word}, not a positive time")
+            found.append(value)
+    if not found:
+        raise ValueError("the log holds no 'Total analysis time' line (rusage time was not run)")
+    if len(found) > 1:
+        raise ValueError(f"the log holds {len(found)} 'Total analysis time' lines, so the run it times is unclear")
+    return found[0]
+
+
 def read_trim_table(path):
     """Read a wrdata file of offsets in V on a scale of codes, as {code: offset}."""
     codes, columns = read_wrdata(path, ["offset"])

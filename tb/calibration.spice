@@ -36,6 +36,6 @@ echo "idd_ma = $&idd_ma"
 * differential output for the offsets before and after trim
 let out = v(outp) - v(outn)
 wrdata offset.txt out
-rusage traniter tranpoints
+rusage traniter tranpoints time
 .endc
 .end

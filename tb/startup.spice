@@ -15,6 +15,6 @@ meas tran cmn find v(outn) at=30u
 meas tran vdda_end find v(vdda) at=30u
 let cm_error = 1000 * ((cm + cmn) / 2 - vdda_end / 2)
 echo "cm_error_mv = $&cm_error"
-rusage traniter tranpoints
+rusage traniter tranpoints time
 .endc
 .end

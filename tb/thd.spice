@@ -17,6 +17,6 @@ run
 meas tran t_ready when v(ready)=0.6 rise=1
 let out = v(outp) - v(outn)
 wrdata thd.txt out
-rusage traniter tranpoints
+rusage traniter tranpoints time
 .endc
 .end

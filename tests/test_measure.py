@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 from lausc import (
+    analysis_seconds,
     newton_per_cycle,
     offset_mv,
     read_trim_table,
@@ -431,12 +432,30 @@ def test_newton_per_cycle_rejects_bad_input(text, simulated, message):
 
 def test_cli_newton_from_signoff_dir(tmp_path):
     shutil.copy(CASES / "newton_log.txt", tmp_path / "run.log")
-    assert figures(lausc("newton", "--time", 270e-6, folder=tmp_path)) == {"newton_per_cycle": 1100.0}
+    assert figures(lausc("newton", "--time", 270e-6, folder=tmp_path)) == {
+        "newton_per_cycle": 1100.0, "analysis_s_per_cycle": pytest.approx(3.008, abs=1e-3)}
+
+
+def test_analysis_seconds_of_a_log():
+    assert analysis_seconds((CASES / "newton_log.txt").read_text()) == pytest.approx(812.3)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("Total analysis time (seconds) = 8.1\nTotal analysis time (seconds) = 9.2\n", "2 'Total analysis time' lines"),
+    ("Total analysis time (seconds) = 8.1s\n", "does not end in a time"),
+    ("Total analysis time (seconds) = 0\n", "not a positive time"),
+    ("Total analysis time (seconds) = nan\n", "not a positive time"),
+    ("Transient iterations = 1000\n", "no 'Total analysis time' line"),
+])
+def test_analysis_seconds_rejects_bad_input(text, message):
+    with pytest.raises(ValueError, match=message):
+        analysis_seconds(text)
 
 
 @pytest.mark.parametrize("name, message", [
     ("broken_log_stopped.txt", "no 'Transient iterations' line"),
     ("broken_log_garbled.txt", "does not end in a count"),
+    ("broken_log_untimed.txt", "no 'Total analysis time' line"),
     ("no_such_log.txt", "cannot read the log"),
 ])
 def test_cli_newton_fails_with_a_message(name, message):

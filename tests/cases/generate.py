@@ -86,7 +86,7 @@ def trim_case(wide_step_code, narrow_end):
 
 
 def ngspice_log(iterations):
-    """The end of an ngspice batch log after rusage traniter tranpoints."""
+    """The end of an ngspice batch log after rusage traniter tranpoints time."""
     return ("Note: Simulation executed from .control section\n"
             "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n\n"
             "ready_cycles = 7.400000000e+01\n"
@@ -130,6 +130,8 @@ def write_all(folder=HERE):
     (folder / "broken_log_stopped.txt").write_text(ngspice_log(297000).split("Transient iterations")[0]
                                                     + "doAnalyses: TRAN:  Timestep too small\n")
     (folder / "broken_log_garbled.txt").write_text(ngspice_log(297000).replace("= 297000", "= 29#000"))
+    # A deck that ran rusage without its time keyword
+    (folder / "broken_log_untimed.txt").write_text(ngspice_log(297000).split("Total analysis")[0])
 
 
 if __name__ == "__main__":

@@ -22,6 +22,19 @@ and then raises `ready`.
    clk ──► lausc_levelup ──► lausc_clkgen ──► p1, p1a, p2, p2a, c1, c2 and complements
 ```
 
+## Pins
+
+| Pin | Direction | Supply | What it is |
+|---|---|---|---|
+| `inp`, `inn` | in | vdda | differential input, common mode vdda/2, 3.26 Vpp differential for 3 Vpp out at 3.9 kHz |
+| `outp`, `outn` | out | vdda | differential output, common mode vdda/2, up to 2 pF a side; valid at the end of p2 |
+| `clk` | in | vddd | 1 MHz clock at core levels; the block shifts it to vdda and makes its four phases |
+| `rst_n` | in | vddd | reset, low active; its release starts the calibration |
+| `ready` | out | vddd | high once the calibration is done, 74 cycles after reset release |
+| `iref` | in | vdda | 10 uA reference current into the block; the pin sits at 1.853 V (tt), 2.031 V (slow_cold) and 1.627 V (fast_hot), so a PMOS mirror on vdda feeds it (calibration bench, signoff sim, 2026-12-25) |
+| `vdda`, `vss` | supply | | 3.3 V analog supply (3.0 to 3.6 V) and ground |
+| `vddd` | supply | | 1.2 V core supply of the calibration logic (1.08 to 1.32 V) |
+
 ## Results
 
 The figures below come from the `.ci/run` of commit 1da0d01 on 2026-12-24, from its `build/signoff/lausc/spec/table.md`. That run ended SIGNOFF FAIL only because the `function` and
@@ -87,8 +100,8 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGN
 everything that failed is on the pending list, `signoff/pending`.
 
 Run the whole filter at the typical corner (calibration, then a 1 V differential step), which also draws
-the step response into `doc/step_response.png`. It takes about 50 CPU minutes, since the whole circuit
-simulates at about 11 CPU seconds a cycle (`doc/simulation_cost.rst`):
+the step response into `doc/step_response.png`. It takes about 20 CPU minutes, since the whole circuit
+needs some 2,600 Newton iterations a cycle (`doc/simulation_cost.rst`):
 
     make sim
 
