@@ -12,8 +12,8 @@ in its CI row; both are far off.
 Newton iterations a cycle
 -------------------------
 
-From ``signoff sim`` of one bench at one corner (2026-12-24 and 25, with the clock generator of
-``spice/lausc_clkgen.spice`` and the PWL clock), over the whole run, start-up included:
+From the ``.ci/run`` of commit 694b95b (2026-12-25, clean clone), over each whole run, start-up
+included; the same figures came from ``signoff sim`` of each bench beforehand, to the last digit:
 
 .. list-table::
    :header-rows: 1
@@ -33,15 +33,15 @@ From ``signoff sim`` of one bench at one corner (2026-12-24 and 25, with the clo
    * - ``step``
      - 250
      - 3
-     - see CI below
+     - 2,620
      - 2,614
-     - see CI below
+     - 2,514
    * - ``thd``
      - 440
      - 3
      - stopped at 102 us (``doc/design_notes.rst``)
-     - see CI below
-     - see CI below
+     - 2,708
+     - 2,594
    * - ``startup``
      - 30
      - 3
@@ -70,4 +70,14 @@ most of the time. KLU saves 9 %, too little to change the trajectories of every 
 CI
 --
 
-See the figures of the CI run below.
+The ``.ci/run`` of commit 694b95b (2026-12-25, a clean clone with an empty HOME, 8 cores) took 5,743 s,
+95.7 minutes, and ended SIGNOFF OPEN; ``signoff run`` took 5,716 s of it. That is inside the 120-minute
+limit but not well inside it, and far from the aims of 30 and 60 minutes. ngspice's analysis time a
+cycle at tt, with 8 runs sharing the 8 cores, was 5.14 s for the calibration deck (4.95 to 5.68 s in
+the samples), 5.25 s for the step deck and 4.29 s for the start-up deck; the THD deck at tt stopped
+at 102 us after 467 s. Against the first issue's budget of 0.25 s a cycle, that is some 20 times over.
+
+signoff runs every bench, corner and sample from one queue on the 8 cores, calibration first. Its 23
+runs of 270 cycles took three waves of about 23 minutes each; the THD runs at slow_cold and fast_hot
+started only 50 to 60 minutes in, and ran for about 40 minutes, so they set the end.
+At 1,200 iterations a cycle the same work would take about 45 minutes.

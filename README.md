@@ -37,30 +37,29 @@ and then raises `ready`.
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 1da0d01 on 2026-12-24, from its `build/signoff/lausc/spec/table.md`. That run ended SIGNOFF FAIL only because the `function` and
-`corner_frequency` rows, which failed at slow_cold, were not yet in `signoff/pending`; they are now, with
-their cause. "Met on the schematic" means the transistor netlists were simulated with junction areas and
-estimated wire loads, since no block is drawn yet. Rows marked not measured are pending: the calibration
-and THD runs are held to 3 minutes because the whole circuit simulates at about 11 CPU seconds a cycle
-(`doc/simulation_cost.rst`), and the model, the logic's own bench and its flow are not built yet.
+The figures below come from the `.ci/run` of commit 694b95b on 2026-12-25, run on a clean clone with an
+empty HOME, from its `build/signoff/lausc/spec/table.md`; that run ended SIGNOFF OPEN after 5743 s.
+"Met on the schematic" means the transistor netlists were simulated with junction areas and estimated
+wire loads, since no block is drawn yet. Two rows stay open because one whole-circuit run of each
+stops with 'timestep too small' and NaN node voltages (`doc/design_notes.rst`): THD at tt, and the
+offset of mismatch sample 15. The model, the logic's own bench and its flow are not built yet. A
+whole-circuit cycle costs some 2,600 Newton iterations against the plan's 1,200
+(`doc/simulation_cost.rst`).
 
-In the same run, the step bench gave a time constant of 17.162 cycles, a corner of 9.2737 kHz and a DC
-gain of 1.0000 at tt, and 9.2738 kHz with a DC gain of 1.0000 at fast_hot; at slow_cold the run stopped
-with 'timestep too small' at the first clock edge. Outside CI, a 250-cycle whole-circuit run of the same
-deck at tt raised `ready` 74 cycles after reset release.
+The step response below is the tt run of the step bench in the same CI run.
 
 ![Step response at tt](doc/step_response.png)
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input-referred offset after calibration, with charge injection, 250 cycles after reset release | at least -1, at most 1 |  | mV |  |  |  | not measured |
+| input-referred offset after calibration, with charge injection, 250 cycles after reset release | at least -1, at most 1 | 0.2206 | mV | fast_hot | 0.1551 | 0.2206 | met on the schematic |
 | the same in 20 fixed-seed mismatch samples at typical | at least -1, at most 1 |  | mV |  |  |  | not measured |
 | input-referred offset before trim, reported | no limit |  | mV |  |  |  | not measured (stretch) |
 | THD at 3 Vpp differential, 3.90625 kHz, one 256-cycle period after settling | at most -68 |  | dBc |  |  |  | not measured |
 | THD stretch goal | at most -76 |  | dBc |  |  |  | not measured (stretch) |
-| corner frequency from the step-response time constant, 9.27 kHz within 3 % | at least 8.9919, at most 9.5481 |  | kHz |  |  |  | not measured |
+| corner frequency from the step-response time constant, 9.27 kHz within 3 % | at least 8.9919, at most 9.5481 | 9.2739 | kHz | fast_hot | 9.2735 | 9.2739 | met on the schematic |
 | whole circuit on transistors: DC gain after calibration, typical corner | at least 0.99, at most 1.01 | 1 |  | tt | 1 | 1 | met on the schematic |
-| whole circuit on transistors: DC gain after calibration, every corner | at least 0.99, at most 1.01 |  |  |  |  |  | not measured |
+| whole circuit on transistors: DC gain after calibration, every corner | at least 0.99, at most 1.01 | 1.0001 |  | slow_cold | 1 | 1.0001 | met on the schematic |
 | OTA open-loop DC gain | at least 75 | 116.62 | dB | fast_hot | 116.62 | 122.12 | met on the schematic |
 | phase margin of the hold-phase loop | at least 55 | 70.032 | deg | fast_hot | 70.032 | 77.377 | met on the schematic |
 | phase margin of the common-mode feedback loop | at least 55 | 92.996 | deg | fast_hot | 92.996 | 93.385 | met on the schematic |
@@ -68,9 +67,9 @@ deck at tt raised `ready` 74 cycles after reset release.
 | smaller of the two end-point offsets of the DAC, referred to the OTA input | at least 15 | 19.87 | mV | slow_cold | 19.87 | 28.024 | met on the schematic |
 | output noise, differential rms, estimated from OTA .noise plus kT/C | at most 150 | 140.19 | uV | fast_hot temp=125 | 134.05 | 140.19 | met on the schematic |
 | dynamic range from the model | at least 80 |  | dB |  |  |  | not measured (stretch) |
-| output common-mode error 20 us after a supply ramp from zero | at least -50, at most 50 | 4.199 | mV | fast_hot | 2.4715 | 4.199 | met on the schematic |
-| clock cycles from reset release to ready | at most 80 |  |  |  |  |  | not measured |
-| supply current from vdda in operation | at most 0.7 |  | mA |  |  |  | not measured |
+| output common-mode error 20 us after a supply ramp from zero | at least -50, at most 50 | -7.349 | mV | fast_hot | -7.349 | -2.3705 | met on the schematic |
+| clock cycles from reset release to ready | at most 80 | 74 |  | tt | 74 | 74 | met on the schematic |
+| supply current from vdda in operation | at most 0.7 | 0.3863 | mA | tt | 0.3863 | 0.3863 | met on the schematic |
 | corner frequency of the real-number model against the transistors | at least -2, at most 2 |  | % |  |  |  | not measured |
 | failures of the calibration logic's benches | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack of the routed logic | at least 0 |  | ns |  |  |  | not measured |
@@ -81,15 +80,16 @@ deck at tt raised `ready` 74 cycles after reset release.
 | largest on-resistance of the signal switches over 0.75 to 2.6 V | at most 2000 | 1225.6 | ohm | slow_cold | 852.8 | 1225.6 | met on the schematic |
 | largest on-resistance of the top-plate switches | at most 10000 | 7654.7 | ohm | slow_cold | 5405 | 7654.7 | met on the schematic |
 | largest on-resistance of the calibration switches | at most 1000 | 666.56 | ohm | slow_cold | 587.45 | 666.56 | met on the schematic |
-| slowest edge of the level shifter | at most 10 | 1.7617 | ns | slow_cold | 1.5169 | 1.7617 | met on the schematic |
-| level-shifter current once settled | at most 0.1 | 0.015965 | uA | fast_hot | 2.3171e-06 | 0.015965 | met on the schematic |
-| smallest gap between any phase-1 and any phase-2 signal | at least 5 | 7.884 | ns | slow_cold | 7.884 | 10.059 | met on the schematic |
-| how long before p1 and p2 their advanced phases turn off | at least 3 | 5.32 | ns | slow_cold | 5.32 | 7.049 | met on the schematic |
+| slowest edge of the level shifter | at most 10 | 2.9256 | ns | slow_cold | 2.3045 | 2.9256 | met on the schematic |
+| level-shifter current once settled | at most 0.1 | 0.031439 | uA | fast_hot | 4.6277e-06 | 0.031439 | met on the schematic |
+| smallest gap between any phase-1 and any phase-2 signal | at least 5 | 7.352 | ns | slow_cold | 7.352 | 8.231 | met on the schematic |
+| how long before p1 and p2 their advanced phases turn off | at least 3 | 6.282 | ns | slow_cold | 6.282 | 7.021 | met on the schematic |
 | 1 if a gated phase moves during calibration or pulses at a cal edge | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| phase period | at least 999, at most 1001 | 1000 | ns | tt | 1000 | 1000 | met on the schematic |
+| phase period | at least 999, at most 1001 | 999.99 | ns | fast_hot | 999.99 | 1000 | met on the schematic |
 | comparator reads +1 mV as 1 | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | comparator reads -1 mV as 0 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | time for the comparator to resolve 1 mV | at most 100 | 23.263 | ns | slow_cold | 19.703 | 23.263 | met on the schematic |
+| reference current that the bench's PMOS mirror delivers into iref, within 2 % of 10 uA | at least 9.8, at most 10.2 | 10.029 | uA | fast_hot | 9.9946 | 10.029 | met on the schematic |
 
 
 ## Use
