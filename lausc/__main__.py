@@ -29,6 +29,7 @@ from .measure import (
     read_trim_table,
     read_wrdata,
     sample_per_cycle,
+    simulated_cycles,
     step_response,
     thd_dbc,
     trim_figures,
@@ -91,7 +92,7 @@ def run_newton(arguments):
         text = path.read_text(errors="replace")
     except OSError as error:
         raise ValueError(f"{path}: cannot read the log ({error.strerror})") from None
-    cycles = arguments.time / arguments.period
+    cycles = simulated_cycles(arguments.time, arguments.period)
     per_cycle = newton_per_cycle(text, arguments.time, arguments.period)
     seconds = analysis_seconds(text)
     print(f"newton_per_cycle = {per_cycle:.1f}")

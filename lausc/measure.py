@@ -235,47 +235,65 @@ def trim_figures(offset_by_code):
     return step, float(reach)
 
 
-def newton_per_cycle(log_text, simulated_s, period=1.0 / CLOCK_HZ):
-    """Newton iterations a clock cycle, from the 'Transient iterations' line
-    that ngspice's rusage prints, over the simulated time in cycles."""
+def simulated_cycles(simulated_s, period=1.0 / CLOCK_HZ):
+    """Clock cycles in a simulated time, both given in seconds."""
     if not (math.isfinite(simulated_s) and simulated_s > 0):
         raise ValueError(f"the simulated time must be positive, not {simulated_s}")
     if not (math.isfinite(period) and period > 0):
         raise ValueError(f"the clock period must be positive, not {period}")
-    counts = []
+    return simulated_s / period
+
+
+def _rusage_value(log_text, label, verb, missing, parse):
+    """The one value of the rusage line that starts with 'label =', read by
+    parse(word, number, line); a log with none or several such lines is refused."""
+    found = []
     for number, line in enumerate(log_text.splitlines(), start=1):
-        if line.strip().startswith("Transient iterations ="):
-            word = line.split("=", 1)[1].strip()
-            if not word.isdigit():
-                raise ValueError(f"line {number} does not end in a count of iterations: {line.strip()[:60]!r}")
-            counts.append(int(word))
-    if not counts:
-        raise ValueError("the log holds no 'Transient iterations' line (rusage traniter was not run, or the run stopped)")
-    if len(counts) > 1:
-        raise ValueError(f"the log holds {len(counts)} 'Transient iterations' lines, so the run it counts is unclear")
-    if counts[0] == 0:
+        if line.strip().startswith(label + " ="):
+            found.append(parse(line.split("=", 1)[1].strip(), number, line.strip()))
+    if not found:
+        raise ValueError(missing)
+    if len(found) > 1:
+        short = label.split(" (")[0]
+        raise ValueError(f"the log holds {len(found)} '{short}' lines, so the run it {verb} is unclear")
+    return found[0]
+
+
+def _iteration_count(word, number, line):
+    if not word.isdigit():
+        raise ValueError(f"line {number} does not end in a count of iterations: {line[:60]!r}")
+    return int(word)
+
+
+def _analysis_time(word, number, line):
+    try:
+        value = float(word)
+    except ValueError:
+        raise ValueError(f"line {number} does not end in a time: {line[:60]!r}") from None
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"line {number} gives an analysis time of {word}, not a positive time")
+    return value
+
+
+def newton_per_cycle(log_text, simulated_s, period=1.0 / CLOCK_HZ):
+    """Newton iterations a clock cycle, from the 'Transient iterations' line
+    that ngspice's rusage prints, over the simulated time in cycles."""
+    cycles = simulated_cycles(simulated_s, period)
+    count = _rusage_value(
+        log_text, "Transient iterations", "counts",
+        "the log holds no 'Transient iterations' line (rusage traniter was not run, or the run stopped)",
+        _iteration_count)
+    if count == 0:
         raise ValueError("the log counts no transient iterations")
-    return counts[0] / (simulated_s / period)
+    return count / cycles
 
 
 def analysis_seconds(log_text):
     """ngspice's 'Total analysis time (seconds)' from the rusage time line of a log."""
-    found = []
-    for number, line in enumerate(log_text.splitlines(), start=1):
-        if line.strip().startswith("Total analysis time (seconds) ="):
-            word = line.split("=", 1)[1].strip()
-            try:
-                value = float(word)
-            except ValueError:
-                raise ValueError(f"line {number} does not end in a time: {line.strip()[:60]!r}") from None
-            if not (math.isfinite(value) and value > 0):
-                raise ValueError(f"line {number} gives an analysis time of {word}, not a positive time")
-            found.append(value)
-    if not found:
-        raise ValueError("the log holds no 'Total analysis time' line (rusage time was not run)")
-    if len(found) > 1:
-        raise ValueError(f"the log holds {len(found)} 'Total analysis time' lines, so the run it times is unclear")
-    return found[0]
+    return _rusage_value(
+        log_text, "Total analysis time (seconds)", "times",
+        "the log holds no 'Total analysis time' line (rusage time was not run)",
+        _analysis_time)
 
 
 def read_trim_table(path):

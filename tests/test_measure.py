@@ -436,6 +436,13 @@ def test_cli_newton_from_signoff_dir(tmp_path):
         "newton_per_cycle": 1100.0, "analysis_s_per_cycle": pytest.approx(3.008, abs=1e-3)}
 
 
+def test_cli_newton_refuses_a_zero_period():
+    result = lausc("newton", CASES / "newton_log.txt", "--time", 270e-6, "--period", 0)
+    assert result.returncode == 1
+    assert "clock period must be positive" in result.stderr
+    assert " = " not in result.stdout
+
+
 def test_analysis_seconds_of_a_log():
     assert analysis_seconds((CASES / "newton_log.txt").read_text()) == pytest.approx(812.3)
 
