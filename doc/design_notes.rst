@@ -216,7 +216,7 @@ Clock generator set the cost of every whole-circuit run
    the repository with those two corners added.
 
    This generator is now the one in ``spice/lausc_clkgen.spice``. Over whole runs, start-up and the
-   search included, the whole-circuit decks count 2,500 to 2,600 Newton iterations a cycle at every
+   search included, the whole-circuit decks count 2,500 to 2,710 Newton iterations a cycle at every
    corner (``doc/simulation_cost.rst``), against 2,080 in the profiling window above, which holds only
    calibration cycles. The aim of 1,200 stays open.
 
@@ -225,8 +225,9 @@ Whole-circuit runs past 30 us stopped at rising clk edges
    small' on the first step after a rising clk edge, at 31.5 us at tt and 46.5 us at slow_cold. Those
    runs still took their clock from the pulse source that posted no breakpoint at the end of some rises
    (the entry on calibration runs below). With the clock from the PWL and this generator, the
-   calibration deck ran to its end at all three corners and in mismatch samples 3, 5 and 8, and the
-   step deck at slow_cold passed its first clock edge and ran to its end (signoff sim, 2026-12-25).
+   calibration deck ran to its end at all three corners and in 19 of its 20 mismatch samples, and the
+   step deck at slow_cold passed its first clock edge and ran to its end (signoff sim, 2026-12-25,
+   and the CI run of commit 694b95b).
 
 Tolerance reltol=1e-3 stopped both typical decks at 12.51 us
    With ``reltol=1e-3`` in place of ``1e-4`` (signoff sim of the calibration and step benches at tt,
@@ -235,7 +236,7 @@ Tolerance reltol=1e-3 stopped both typical decks at 12.51 us
    keeps ``reltol=1e-4``; a looser tolerance needs a robust run first and then the comparison with
    ``reltol=1e-5`` that the plan asks for.
 
-THD run at tt stops at 102.019 us with NaN node voltages (open)
+Whole-circuit runs stop with NaN node voltages: THD at tt and mismatch sample 15 (open)
    The THD deck at tt (signoff sim, 2026-12-25) stopped with 'timestep too small', cause unrecorded,
    at 102.019 us: 19 ns after a falling clk edge, while the ramp of the phase-2 delay crosses the
    threshold of its squaring inverter and before p2 rises. The same deck run again by ngspice with
@@ -247,13 +248,13 @@ THD run at tt stops at 102.019 us with NaN node voltages (open)
    A ``stop when`` point or a later output start (``.tran`` tstart) changes the steps that follow: a
    run with tstart at 101.5 us accepted points past 102.019 us until its own stop point at 102.0186 us
    halted it there, so the stop depends on the exact sequence of steps. In that run, and in one that
-   saved every node, the node voltages at the last accepted point are all finite and within 0.01 V of
-   the rails. Not yet found: which
-   device first returns NaN. A likely reason why a retry at a smaller step does not start afresh, read
-   in ngspice's source and not yet shown in this run: the OSDI models (PSP103 here) evaluate at the
-   previous Newton iterate (``prev_solve`` is ``CKTrhsOld`` in ``src/osdi/osdiload.c``), where the
-   built-in models predict their voltages from the accepted states after a rejected step, so one NaN
-   iterate would stay in every retry.
+   saved every node, the node voltages at the last accepted point are all finite, and none lies more
+   than 0.01 V outside the rails. Not yet found: which
+   device first returns NaN. A possible reason why a retry at a smaller step does not start afresh,
+   read in a public copy of ngspice's ``src/osdi/osdiload.c`` and not shown in this run: the OSDI
+   models (PSP103 here) are evaluated at the previous Newton iterate (``prev_solve`` is
+   ``CKTrhsOld``), with no prediction from the accepted states, so one NaN iterate would stay in every
+   retry.
 
    Mismatch sample 15 of the calibration deck (signoff sim of the calibration bench at tt with its 20
    samples, 2026-12-25) stopped the same way, 'cause unrecorded', at 86.509 us: 9 ns after a rising clk
@@ -262,3 +263,9 @@ THD run at tt stops at 102.019 us with NaN node voltages (open)
    cause is found, the THD row (tt) and the offset_mismatch row (sample 15) are in ``signoff/pending``
    with this reason.
 
+
+'lausc newton' divided by the clock period before checking it
+   The analysis time a cycle added to ``python3 -m lausc newton`` was computed before the period was
+   checked, so ``--period 0`` ended in a ZeroDivisionError instead of a clear error (found by reading
+   the change). The cycle count now comes from one function that refuses a time or period that is not
+   positive, and a test covers it.
