@@ -236,33 +236,51 @@ Tolerance reltol=1e-3 stopped both typical decks at 12.51 us
    keeps ``reltol=1e-4``; a looser tolerance needs a robust run first and then the comparison with
    ``reltol=1e-5`` that the plan asks for.
 
-Whole-circuit runs stop with NaN node voltages: THD at tt and mismatch sample 15 (open)
-   The THD deck at tt (signoff sim, 2026-12-25) stopped with 'timestep too small', cause unrecorded,
-   at 102.019 us: 19 ns after a falling clk edge, while the ramp of the phase-2 delay crosses the
-   threshold of its squaring inverter and before p2 rises. The same deck run again by ngspice with
-   ``set ngdebug`` stopped at the same point with the same count of 488,736 Newton iterations, and
-   reported node ``mref`` (the first node that ngspice checks) as NaN at each retry. Up to its last
-   accepted point, 102.018675 us, the run had taken about 243,000 iterations, so some 245,000 were
-   spent on the retries at that one point, down to a step of 6e-20 s, each giving NaN again.
+Whole-circuit runs stop with NaN node voltages: THD at tt and mismatch sample 15 (cause found, open)
+   The THD deck at tt stops with 'timestep too small', cause unrecorded, at 102.019 us, and mismatch
+   sample 15 of the calibration deck at 86.509 us (signoff sim, 2026-12-25, and the CI run of commit
+   694b95b). Both repeat exactly. The other 30 whole-circuit runs of a sign-off reach their end.
 
-   A ``stop when`` point or a later output start (``.tran`` tstart) changes the steps that follow: a
-   run with tstart at 101.5 us accepted points past 102.019 us until its own stop point at 102.0186 us
-   halted it there, so the stop depends on the exact sequence of steps. In that run, and in one that
-   saved every node, the node voltages at the last accepted point are all finite, and none lies more
-   than 0.01 V outside the rails. Not yet found: which
-   device first returns NaN. A possible reason why a retry at a smaller step does not start afresh,
-   read in a public copy of ngspice's ``src/osdi/osdiload.c`` and not shown in this run: the OSDI
-   models (PSP103 here) are evaluated at the previous Newton iterate (``prev_solve`` is
-   ``CKTrhsOld``), with no prediction from the accepted states, so one NaN iterate would stay in every
-   retry.
+   The cause was found with a floating-point trap on invalid operations (a preloaded library that
+   calls ``feenableexcept``) under gdb, which stops ngspice at the first NaN, and by reading the Newton
+   iterates from the OSDI interface at each model evaluation. The kit's PSP103 is an OSDI model whose
+   Verilog-A has no ``$limit``, so ngspice applies no voltage limiting to it. In the THD run at tt, the
+   first NaN came from a logarithm of a negative number inside PSP103 (an OTA tail device was being
+   evaluated) at 102.021 us, on a step of about 2.4 ns that began 19 ns after a falling clk edge, when
+   1,110 unknowns already lay beyond 10 V. The iterates of such a step were read in a 20 us cut that
+   stopped the same way (with ``chgtol=1e-13`` and ``rshunt=1e12``, below): on a 1.85 ns step that
+   began 23 ns after a rising clk edge, as a ramp of the clock generator crossed the threshold of its
+   squaring inverter, Newton had to switch three gate stages at once, overshot their outputs by 2 to
+   3 V, and then moved the series-stack node of a NOR gate (``xc1b.mid``) to 16 V. Within a dozen
+   iterates the whole solution ran away to 1e8 V before PSP103 returned NaN. In three other cuts the
+   first invalid operation also followed a runaway that began at stack nodes of the clock generator
+   (``xp2a.mid``, ``xc2.mid``, ``xp2.midp``). In one of them (``chgtol=1e-12``) that happened at
+   1.51 us, yet the same deck without the trap went on to 3.5 us before it stopped, so not every
+   runaway ends a run.
+   ngspice evaluates OSDI devices at the last Newton iterate and restores nothing after a failed
+   step, so every retry at a smaller step starts from NaN, down to a step of 6e-20 s. Sample 15 stops
+   9 ns after a rising clk edge with the same messages; its iterates were not read.
 
-   Mismatch sample 15 of the calibration deck (signoff sim of the calibration bench at tt with its 20
-   samples, 2026-12-25) stopped the same way, 'cause unrecorded', at 86.509 us: 9 ns after a rising clk
-   edge, in the run phase after calibration. The other 19 samples and the three corners ran to their
-   end. The measurement code refused the record of sample 15 as ending before its window. Until the
-   cause is found, the THD row (tt) and the offset_mismatch row (sample 15) are in ``signoff/pending``
-   with this reason.
+   Larger steps make this more frequent. With ``chgtol`` raised from 1e-14 to 1e-13, a 20 us cut of
+   the THD deck at tt took 33 % fewer Newton iterations and reached its end, but the same cut stopped
+   at 22 ns, 0.51 us, 2.5 us and 3.5 us with ``chgtol`` of 3e-13, 1e-11, 1e-13 with ``rshunt=1e12``
+   and 1e-12 (runs by ngspice outside signoff, 2026-12-25). Two local changes were tried on those
+   cuts and dropped: 20 fF on every stack node of the clock generator, and 60 fF on the outputs of
+   its two squaring inverters. With one or both, 8 of 9 cuts at ``chgtol`` of 3e-13 to 1e-11 still
+   stopped, between 0.11 and 4.5 us, and the three whose iterates were read ran away from nodes of
+   the bias and the OTA instead. The weakness is the missing limiting, not one block. ``itl4`` does not
+   bound the iterations of a transient step in this ngspice, so a smaller value does not stop a
+   runaway early.
 
+   Rerunning a stopped transient inside the same deck was tried as well and dropped: after a second
+   ``tran`` (with or without ``reset``) the co-simulated logic kept its outputs at zero, so clear and
+   the code bits never rose and the filter drifted by 0.9 V in 20 us.
+
+   Until a run can be made robust against this, the THD row (tt) and the offset_mismatch row (sample
+   15) stay in ``signoff/pending`` with this reason, and ``python3 -m lausc newton`` refuses a log that
+   says the transient stopped. The next step is to hold the time step below about 0.5 ns in the
+   40 ns after each clk edge, where both stops at the sign-off tolerances began, then to check that
+   every whole-circuit run reaches its end before any tolerance is loosened.
 
 'lausc newton' divided by the clock period before checking it
    The analysis time a cycle added to ``python3 -m lausc newton`` was computed before the period was

@@ -279,6 +279,10 @@ def newton_per_cycle(log_text, simulated_s, period=1.0 / CLOCK_HZ):
     """Newton iterations a clock cycle, from the 'Transient iterations' line
     that ngspice's rusage prints, over the simulated time in cycles."""
     cycles = simulated_cycles(simulated_s, period)
+    # A stopped run still prints rusage, but its count ends at the stop, not at the deck's time
+    for number, line in enumerate(log_text.splitlines(), start=1):
+        if "Timestep too small" in line:
+            raise ValueError(f"line {number} says that the transient stopped: {line.strip()[:60]!r}")
     count = _rusage_value(
         log_text, "Transient iterations", "counts",
         "the log holds no 'Transient iterations' line (rusage traniter was not run, or the run stopped)",

@@ -3,13 +3,13 @@ lausc harmonic distortion
 * The filter starts from a cleared integrator when cal falls at 83.5 us, and its first input sample is
 * taken at 84 us. The tone's phase puts the steady-state output sample before that at zero, so the
 * filter starts on its steady state and the linear transient is nil. One 256-cycle period is sampled
-* at the end of p2 from 100 cycles later, which would leave less than -90 dBc even from a one-sample
-* error in that start.
+* at the end of p2 from 50 cycles later. In the records of the CI run of 694b95b, that window read
+* within 0.35 dB of the window from 100 cycles on, at slow_cold and at fast_hot.
 .param trel=10.2u amp=0.815 ftone=3.90625k phase=85.426
 Vsp sp vss sin({vdd/2} {amp} {ftone} 0 0 {phase})
 Vsn sn vss sin({vdd/2} {-amp} {ftone} 0 0 {phase})
 .include harness.spice
-.tran 10n 440u 0 50n uic
+.tran 10n 390u 0 50n uic
 
 .control
 save outp outn ready

@@ -460,7 +460,8 @@ def test_analysis_seconds_rejects_bad_input(text, message):
 
 
 @pytest.mark.parametrize("name, message", [
-    ("broken_log_stopped.txt", "no 'Transient iterations' line"),
+    ("broken_log_stopped.txt", "says that the transient stopped"),
+    ("broken_log_aborted.txt", "says that the transient stopped"),
     ("broken_log_garbled.txt", "does not end in a count"),
     ("broken_log_untimed.txt", "no 'Total analysis time' line"),
     ("no_such_log.txt", "cannot read the log"),

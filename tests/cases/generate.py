@@ -129,6 +129,10 @@ def write_all(folder=HERE):
     (folder / "newton_log.txt").write_text(ngspice_log(297000))
     (folder / "broken_log_stopped.txt").write_text(ngspice_log(297000).split("Transient iterations")[0]
                                                     + "doAnalyses: TRAN:  Timestep too small\n")
+    # A run that stopped still prints rusage after its abort message
+    (folder / "broken_log_aborted.txt").write_text(
+        "doAnalyses: TRAN:  Timestep too small; time = 0.000102019, timestep = 6.25e-20: cause unrecorded.\n"
+        "run simulation(s) aborted\n" + ngspice_log(297000))
     (folder / "broken_log_garbled.txt").write_text(ngspice_log(297000).replace("= 297000", "= 29#000"))
     # A deck that ran rusage without its time keyword
     (folder / "broken_log_untimed.txt").write_text(ngspice_log(297000).split("Total analysis")[0])
