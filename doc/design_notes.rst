@@ -276,11 +276,26 @@ Whole-circuit runs stop with NaN node voltages: THD at tt and mismatch sample 15
    ``tran`` (with or without ``reset``) the co-simulated logic kept its outputs at zero, so clear and
    the code bits never rose and the filter drifted by 0.9 V in 20 us.
 
-   Until a run can be made robust against this, the THD row (tt) and the offset_mismatch row (sample
-   15) stay in ``signoff/pending`` with this reason, and ``python3 -m lausc newton`` refuses a log that
-   says the transient stopped. The next step is to hold the time step below about 0.5 ns in the
-   40 ns after each clk edge, where both stops at the sign-off tolerances began, then to check that
-   every whole-circuit run reaches its end before any tolerance is loosened.
+   Pacing the time step was tried next, on branch ``step-pacing`` (runs by ngspice and signoff sim
+   outside CI, 2026-12-25). A sine on an isolated 10 pF capacitor in the harness, present only in the
+   40 ns after each clk edge and in the first 2 us, makes the truncation-error control keep the step
+   short exactly there. With a 20 ns period (steps under about 1 ns), every 20 us cut with pacing
+   reached its end at ``chgtol`` up to 3e-13, and at 1e-12 and 1e-11 once the first 2 us were paced
+   as well. Pacing alone cost 12 to 16 % more iterations. Raising ``chgtol`` to 1e-13 then saved
+   31 % (a 45 us cut of the step deck at tt: 80,742 iterations, against 117,622 with pacing alone and
+   101,814 with neither). At ``chgtol=3e-13``, the calibration, step and THD runs at tt and slow_cold
+   stopped near 33.9 us, the startup run at slow_cold at 7.3 us, and 12 of the 16 mismatch samples
+   that had started stopped between 32.5 and 41.6 us. In the step run at tt, a step during the search,
+   400 ns after a clk edge, ran away from the DAC's tail nodes and the OTA's fold nodes. At
+   ``chgtol=1e-13`` twelve calibration cuts (tt, both corners, nine samples) passed 60 us, but the
+   THD run at tt stopped at 32.52 us, 23 ns after a rising clk edge, inside a paced window. A 10 ns
+   period (steps near 0.35 ns) passed that point and reached 45 us with 99,832 iterations, about what
+   the step deck's cut takes without pacing at the default ``chgtol``. That setting has not yet run a
+   whole sign-off, so it stays on its branch.
+
+   Until a whole sign-off with pacing reaches the end of every run, the THD row (tt) and the
+   offset_mismatch row (sample 15) stay in ``signoff/pending`` with this reason, and
+   ``python3 -m lausc newton`` refuses a log that says the transient stopped.
 
 'lausc newton' divided by the clock period before checking it
    The analysis time a cycle added to ``python3 -m lausc newton`` was computed before the period was
