@@ -238,8 +238,9 @@ Tolerance reltol=1e-3 stopped both typical decks at 12.51 us
 
 Whole-circuit runs stop with NaN node voltages: THD at tt and mismatch sample 15 (cause found, open)
    The THD deck at tt stops with 'timestep too small', cause unrecorded, at 102.019 us, and mismatch
-   sample 15 of the calibration deck at 86.509 us (signoff sim, 2026-12-25, and the CI run of commit
-   694b95b). Both repeat exactly. The other 30 whole-circuit runs of a sign-off reach their end.
+   sample 15 of the calibration deck at 86.509 us (signoff sim, 2026-12-25, and the CI runs of commits
+   694b95b and 5d32322). Both repeat exactly. The other 30 whole-circuit runs of a sign-off reach
+   their end.
 
    The cause was found with a floating-point trap on invalid operations (a preloaded library that
    calls ``feenableexcept``) under gdb, which stops ngspice at the first NaN, and by reading the Newton

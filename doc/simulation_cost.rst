@@ -12,8 +12,10 @@ in its CI row; both are far off.
 Newton iterations a cycle
 -------------------------
 
-From the ``.ci/run`` of commit 694b95b (2026-12-25, clean clone), over each whole run, start-up
-included; the same figures came from ``signoff sim`` of each bench beforehand, to the last digit:
+From the ``.ci/run`` of commit 5d32322 (2026-12-25, clean clone), over each whole run, start-up
+included. The calibration, step and startup figures are the same, to the last digit, as in the CI
+run of 694b95b and in ``signoff sim`` of each bench before it; the THD deck now runs 390 cycles in
+place of 440:
 
 .. list-table::
    :header-rows: 1
@@ -37,11 +39,11 @@ included; the same figures came from ``signoff sim`` of each bench beforehand, t
      - 2,614
      - 2,514
    * - ``thd``
-     - 440
+     - 390
      - 3
      - stopped at 102 us (``doc/design_notes.rst``)
-     - 2,708
-     - 2,594
+     - 2,690
+     - 2,581
    * - ``startup``
      - 30
      - 3
@@ -49,9 +51,8 @@ included; the same figures came from ``signoff sim`` of each bench beforehand, t
      - 1,890
      - 1,895
 
-The 20 mismatch samples of the calibration deck at tt (signoff sim with its samples, samples 16 to 20
-run by ngspice from the same deck) counted 2,547 to 2,614 in the 19 runs that reached their end;
-sample 15 stopped at 86.5 us (``doc/design_notes.rst``).
+The 20 mismatch samples of the calibration deck at tt counted 2,547 to 2,614 in the 19 runs that
+reached their end; sample 15 stopped at 86.5 us (``doc/design_notes.rst``).
 
 The first circuit, with the long-channel delay chains in its clock generator, counted about 3,500 a
 cycle (profiling deck, cycles 11 to 19 us after reset release). ``doc/design_notes.rst`` records the
@@ -70,14 +71,22 @@ most of the time. KLU saves 9 %, too little to change the trajectories of every 
 CI
 --
 
-The ``.ci/run`` of commit 694b95b (2026-12-25, a clean clone with an empty HOME, 8 cores) took 5,743 s,
-95.7 minutes, and ended SIGNOFF OPEN; ``signoff run`` took 5,716 s of it. That is inside the 120-minute
-limit but not well inside it, and far from the aims of 30 and 60 minutes. ngspice's analysis time a
-cycle at tt, with 8 runs sharing the 8 cores, was 5.14 s for the calibration deck (4.95 to 5.68 s in
-the samples), 5.25 s for the step deck and 4.29 s for the start-up deck; the THD deck at tt stopped
-at 102 us after 467 s. Against the first issue's budget of 0.25 s a cycle, that is some 20 times over.
+The ``.ci/run`` of commit 5d32322 (2026-12-25, a clean clone with an empty HOME, 8 cores) took 4,861 s,
+81 minutes, and ended SIGNOFF OPEN. That is inside the 120-minute limit, but not well inside it, and
+far from the aims of 30 and 60 minutes. ngspice's analysis time a cycle at tt, with 8 runs sharing
+the 8 cores, was 4.88 s for the calibration deck (4.25 to 4.94 s in the samples), 4.53 s for the step
+deck and 3.28 s for the start-up deck; the THD deck at tt stopped at 102 us after 414 s. Against the
+first issue's budget of 0.25 s a cycle, that is some 18 times over.
 
-signoff runs every bench, corner and sample from one queue on the 8 cores, calibration first. Its 23
-runs of 270 cycles took three waves of about 23 minutes each; the THD runs at slow_cold and fast_hot
-started only 50 to 60 minutes in, and ran for about 40 minutes, so they set the end.
-At 1,200 iterations a cycle the same work would take about 45 minutes.
+signoff runs every bench, corner and sample from one queue on the 8 cores, calibration first, then
+THD and step. The THD runs at slow_cold and fast_hot, now 390 cycles, still set the end. The run of
+694b95b, with 440-cycle THD runs, took 5,743 s.
+
+Tolerances and step control
+---------------------------
+
+``doc/design_notes.rst`` records what was tried on the Newton count beside the clock generator:
+``reltol=1e-3`` (both typical decks stopped at 12.51 us), ``chgtol`` from 1e-13 to 1e-11 (up to a third
+fewer iterations, but runs stopped), and pacing of the time step after each clk edge (branch
+``step-pacing``). With pacing and ``chgtol=1e-13``, the THD run at tt passed the point where it stops
+only with paced steps near 0.35 ns, and that setting cost about as much as the sign-off decks do now.

@@ -37,12 +37,13 @@ and then raises `ready`.
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 694b95b on 2026-12-25, run on a clean clone with an
-empty HOME, from its `build/signoff/lausc/spec/table.md`; that run ended SIGNOFF OPEN after 5743 s.
+The figures below come from the `.ci/run` of commit 5d32322 on 2026-12-25, run on a clean clone with an
+empty HOME, from its `build/signoff/lausc/spec/table.md`; that run ended SIGNOFF OPEN after 4861 s.
 "Met on the schematic" means the transistor netlists were simulated with junction areas and estimated
 wire loads, since no block is drawn yet. Two rows stay open because one whole-circuit run of each
-stops with 'timestep too small' and NaN node voltages (`doc/design_notes.rst`): THD at tt, and the
-offset of mismatch sample 15. The model, the logic's own bench and its flow are not built yet. A
+stops with 'timestep too small' (THD at tt, and the offset of mismatch sample 15): PSP103 has no Newton
+limiting in ngspice, so a step near a clock edge can run away to NaN, and every retry starts from that
+NaN (`doc/design_notes.rst`). The model, the logic's own bench and its flow are not built yet. A
 whole-circuit cycle costs some 2,600 Newton iterations against the plan's 1,200
 (`doc/simulation_cost.rst`).
 
