@@ -291,8 +291,20 @@ Whole-circuit runs stop with NaN node voltages: THD at tt and mismatch sample 15
    ``chgtol=1e-13`` twelve calibration cuts (tt, both corners, nine samples) passed 60 us, but the
    THD run at tt stopped at 32.52 us, 23 ns after a rising clk edge, inside a paced window. A 10 ns
    period (steps near 0.35 ns) passed that point and reached 45 us with 99,832 iterations, about what
-   the step deck's cut takes without pacing at the default ``chgtol``. That setting has not yet run a
-   whole sign-off, so it stays on its branch.
+   the step deck's cut takes without pacing at the default ``chgtol``.
+
+   That setting then ran the whole-circuit benches of a sign-off (signoff sim of each bench on the
+   branch, after the CI run of 5d32322, 2026-12-25; samples 15 to 20 were not finished). It cost
+   2,099 to 2,135 Newton iterations a cycle in the calibration, step and THD runs, 18 % under the
+   sign-off decks, and moved the figures only slightly: offsets within 0.0005 mV at the corners and
+   within 0.003 mV in the samples, the corner frequency within 0.0001 kHz, THD within 0.25 dB. But
+   6 of its 27 finished runs stopped: THD at tt and samples 6 and 14 at 49.6 us, sample 13 at 33.85 us,
+   and the startup runs at tt and slow_cold at 2.9 and 4.6 us. The traced one (THD at tt) ran away 118
+   ns after a clk edge, outside the paced window, from the DAC's tail nodes and the OTA's fold and load
+   nodes, like the runs at ``chgtol=3e-13``. Both search stops fall in the cycle that keeps or drops a
+   trial bit (the 24th and 40th clk edge after reset release). So ``chgtol=1e-13`` trades the stops
+   near clock-generator edges for stops in the DAC, and the branch is not merged. Pacing at the
+   default ``chgtol`` has not run a whole sign-off; on the cuts it cost 12 to 16 % more iterations.
 
    Until a whole sign-off with pacing reaches the end of every run, the THD row (tt) and the
    offset_mismatch row (sample 15) stay in ``signoff/pending`` with this reason, and

@@ -88,5 +88,6 @@ Tolerances and step control
 ``doc/design_notes.rst`` records what was tried on the Newton count beside the clock generator:
 ``reltol=1e-3`` (both typical decks stopped at 12.51 us), ``chgtol`` from 1e-13 to 1e-11 (up to a third
 fewer iterations, but runs stopped), and pacing of the time step after each clk edge (branch
-``step-pacing``). With pacing and ``chgtol=1e-13``, the THD run at tt passed the point where it stops
-only with paced steps near 0.35 ns, and that setting cost about as much as the sign-off decks do now.
+``step-pacing``). With pacing and ``chgtol=1e-13`` the whole-circuit decks counted 2,099 to 2,135
+iterations a cycle, 18 % fewer, with nearly the same figures, but 6 of 27 runs stopped, so neither change is
+in the sign-off.
