@@ -246,9 +246,13 @@ def simulated_cycles(simulated_s, period=1.0 / CLOCK_HZ):
 
 def _rusage_value(log_text, label, verb, missing, parse):
     """The one value of the rusage line that starts with 'label =', read by
-    parse(word, number, line); a log with none or several such lines is refused."""
+    parse(word, number, line); a log with none or several such lines, or one that says the transient
+    stopped, is refused."""
     found = []
     for number, line in enumerate(log_text.splitlines(), start=1):
+        # A stopped run still prints rusage, but its figures end at the stop, not at the deck's time
+        if "Timestep too small" in line:
+            raise ValueError(f"line {number} says that the transient stopped: {line.strip()[:60]!r}")
         if line.strip().startswith(label + " ="):
             found.append(parse(line.split("=", 1)[1].strip(), number, line.strip()))
     if not found:
@@ -279,10 +283,6 @@ def newton_per_cycle(log_text, simulated_s, period=1.0 / CLOCK_HZ):
     """Newton iterations a clock cycle, from the 'Transient iterations' line
     that ngspice's rusage prints, over the simulated time in cycles."""
     cycles = simulated_cycles(simulated_s, period)
-    # A stopped run still prints rusage, but its count ends at the stop, not at the deck's time
-    for number, line in enumerate(log_text.splitlines(), start=1):
-        if "Timestep too small" in line:
-            raise ValueError(f"line {number} says that the transient stopped: {line.strip()[:60]!r}")
     count = _rusage_value(
         log_text, "Transient iterations", "counts",
         "the log holds no 'Transient iterations' line (rusage traniter was not run, or the run stopped)",

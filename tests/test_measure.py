@@ -447,6 +447,11 @@ def test_analysis_seconds_of_a_log():
     assert analysis_seconds((CASES / "newton_log.txt").read_text()) == pytest.approx(812.3)
 
 
+def test_analysis_seconds_refuses_a_stopped_run():
+    with pytest.raises(ValueError, match="says that the transient stopped"):
+        analysis_seconds((CASES / "broken_log_aborted.txt").read_text())
+
+
 @pytest.mark.parametrize("text, message", [
     ("Total analysis time (seconds) = 8.1\nTotal analysis time (seconds) = 9.2\n", "2 'Total analysis time' lines"),
     ("Total analysis time (seconds) = 8.1s\n", "does not end in a time"),
