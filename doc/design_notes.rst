@@ -310,6 +310,12 @@ Whole-circuit runs stop with NaN node voltages: THD at tt and mismatch sample 15
    offset_mismatch row (sample 15) stay in ``signoff/pending`` with this reason, and
    ``python3 -m lausc newton`` refuses a log that says the transient stopped.
 
+'lausc newton' counted the iterations of a stopped run
+   A run that stops with 'timestep too small' still prints its rusage lines, so ``python3 -m lausc
+   newton`` divided the iterations up to the stop by the whole deck's cycles (found by reading the THD
+   log at tt). The one reader of rusage lines now refuses a log that says the transient stopped, for
+   the iteration count and the analysis time alike, and a test case holds such a log.
+
 'lausc newton' divided by the clock period before checking it
    The analysis time a cycle added to ``python3 -m lausc newton`` was computed before the period was
    checked, so ``--period 0`` ended in a ZeroDivisionError instead of a clear error (found by reading
