@@ -87,7 +87,10 @@ Second review
        temperature, so a 5 mV offset trimmed at 27 C leaves about 1.6 mV at the OTA input at 125 C.
      - serious
      - Not fixed yet. The DAC unit current must track the input pair's transconductance over temperature,
-       and a bench must apply a code found at one temperature at both extremes.
+       and a bench must apply a code found at one temperature at both extremes. The case holds on
+       transistors: the ``trim`` deck at tt run by ngspice at -40, 27 and 125 C (2026-12-25) gives steps of
+       0.155, 0.182 and 0.227 mV, so the code that cancels 5 mV at 27 C leaves +0.80 mV at -40 C and
+       -1.15 mV at 125 C at the OTA input, 2.3 mV at the output, with the OTA's own offset held fixed.
      - Nothing yet; it stands in ``signoff/pending``.
    * - 2
      - With code bit 1 steering to ``foldp``, a ninth unit into ``foldp`` moves the search the wrong way,
@@ -100,6 +103,9 @@ Second review
      - A unit mismatch of 1.5 % allows a 3-sigma step of 0.41 mV at the MSB transition at 125 C, above
        the 0.3 mV limit, and the ``trim`` bench runs without mismatch.
      - serious
-     - Not fixed yet. Tighter unit matching or thermometer-coded top bits, and mismatch samples on the
-       ``trim`` bench at the hot corner.
-     - Nothing yet; it stands in ``signoff/pending``.
+     - The ``trim`` bench now runs 20 mismatch samples at ``fast_hot``. The DAC's units match to 1.3 %
+       and its nominal step there is 0.223 mV, not 0.24 mV, so the largest step over all codes was 0.227
+       to 0.291 mV in the 20 samples (mean 0.246, standard deviation 0.016, mean plus three deviations
+       0.294 mV; signoff sim, 2026-12-25). The limit holds, with little margin; tighter matching or
+       thermometer-coded top bits stay open for the DAC's redesign against case 1.
+     - ``trim_step_hot_mismatch`` row (project's own).

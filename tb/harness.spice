@@ -32,4 +32,12 @@ Rrst rsts rst_n 100
 Rinp sp inp 1k
 Rinn sn inn 1k
 
+* Step pacing, a numerical aid joined to nothing else. The kit's PSP103 has no Newton limiting in
+* ngspice, and a step of about 2 ns across a ramp crossing of the clock generator, 9 to 23 ns after a
+* clk edge, can run away to NaN, after which every retry fails (doc/design_notes.rst). A 20 ns sine
+* on this isolated capacitor, on in the 30 ns after each clk edge and in the first 2 us of power-up,
+* makes the truncation-error control keep the step under about 1 ns exactly there.
+Bpace pace 0 v = sin(2*pi*time/20n) * ((time < 2u) || (time - 500n*floor(time/500n) < 30n) ? 1 : 0)
+Cpace pace 0 10p
+
 Xdut inp inn outp outn clk rst_n iref ready vdda vddd vss lausc_top

@@ -34,8 +34,8 @@ rfbn outn inp 1k
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* code and cal inputs at vdda levels through 1 kOhm. The code is a swept voltage (vcode), so
-* one DC sweep walks through all 256 codes, each step starting from the last solution.
+* code and cal inputs at vdda levels through 1 kOhm. The code is a swept voltage (vcode), so two
+* DC sweeps walk through all 256 codes, each step starting from the last solution.
 vcode code 0 0
 vcal kcal 0 0
 .subckt bit code d db vdda weight=1
@@ -69,21 +69,23 @@ let idac = -i(vdump)*1e6
 echo "op dac supply with cal asserted $&idac uA"
 alter vcal dc = 0
 
-* offset at every code
-dc vcode 0 255 1
-let offset = (v(outp)-v(outn))*1e3
+* offset at every code, in two sweeps that start at code 128, where the OTA is balanced: a DC sweep
+* finds its first point from scratch, and at code 0 that failed in mismatch sample 18 at fast_hot
+dc vcode 128 0 -1
+let down = (v(outp)-v(outn))*1e3
+dc vcode 128 255 1
+let up = (v(outp)-v(outn))*1e3
 
-* steps and range
-let step = abs(offset[1,255] - offset[0,254])
-let step_mv = vecmax(step)
-let step_min_mv = vecmin(step)
-let up = offset[255] - offset[128]
-let down = offset[128] - offset[0]
-let range_mv = min(up, down)
-let o0 = offset[0]
-let o127 = offset[127]
-let o128 = offset[128]
-let o255 = offset[255]
+* steps and range; down[k] is code 128 - k, up[k] is code 128 + k
+let step_down = abs(dc1.down[0,127] - dc1.down[1,128])
+let step_up = abs(up[1,127] - up[0,126])
+let step_mv = max(vecmax(step_down), vecmax(step_up))
+let step_min_mv = min(vecmin(step_down), vecmin(step_up))
+let o0 = dc1.down[128]
+let o127 = dc1.down[1]
+let o128 = up[0]
+let o255 = up[127]
+let range_mv = min(o255 - o128, o128 - o0)
 let cal_shift_steps = (op1.shifted - o128)/((o255 - o0)/255)
 echo "step_mv = $&step_mv"
 echo "step_min_mv = $&step_min_mv"
