@@ -236,6 +236,11 @@ Tolerance reltol=1e-3 stopped both typical decks at 12.51 us
    keeps ``reltol=1e-4``; a looser tolerance needs a robust run first and then the comparison with
    ``reltol=1e-5`` that the plan asks for.
 
+   With step pacing in the harness (below), the calibration deck at tt with ``reltol=1e-3`` still
+   stopped, earlier, at 4.009 us during power-up, just after the fully paced first 2 us, with the cause
+   unrecorded (a 30 us cut run by ngspice outside signoff, 2026-12-25). Pacing does not make the looser
+   tolerance usable.
+
 Whole-circuit runs stop with NaN node voltages: THD at tt and mismatch sample 15 (fixed by step pacing)
    The THD deck at tt stops with 'timestep too small', cause unrecorded, at 102.019 us, and mismatch
    sample 15 of the calibration deck at 86.509 us (signoff sim, 2026-12-25, and the CI runs of commits

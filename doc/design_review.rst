@@ -98,7 +98,9 @@ Second review
      - serious
      - Code bit 1 steers to ``foldp``, the ninth unit goes to ``foldn`` during calibration and to a dump
        node otherwise, and the logic keeps a trial bit when the comparator reads ``outn`` above ``outp``.
-     - ``offset`` rows on the whole circuit.
+     - ``offset`` rows on the whole circuit; the ``trim`` bench prints the shift of the ninth unit at
+       code 128, -0.498 steps at tt and fast_hot (signoff sim, 2026-12-25). A run that forces offsets
+       into the calibration is not built yet.
    * - 3
      - A unit mismatch of 1.5 % allows a 3-sigma step of 0.41 mV at the MSB transition at 125 C, above
        the 0.3 mV limit, and the ``trim`` bench runs without mismatch.

@@ -37,15 +37,14 @@ and then raises `ready`.
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 5d32322 on 2026-12-25, run on a clean clone with an
-empty HOME, from its `build/signoff/lausc/spec/table.md`; that run ended SIGNOFF OPEN after 4861 s.
+The figures below come from the `.ci/run` of commit f93a701 on 2026-12-25, run on a clean clone with an
+empty HOME, from its `build/signoff/lausc/spec/table.md`; that run ended SIGNOFF OPEN after 7,771 s.
 "Met on the schematic" means the transistor netlists were simulated with junction areas and estimated
-wire loads, since no block is drawn yet. Two rows stay open because one whole-circuit run of each
-stops with 'timestep too small' (THD at tt, and the offset of mismatch sample 15): PSP103 has no Newton
-limiting in ngspice, so a step near a clock edge can run away to NaN, and every retry starts from that
-NaN (`doc/design_notes.rst`). The model, the logic's own bench and its flow are not built yet. A
-whole-circuit cycle costs some 2,600 Newton iterations against the plan's 1,200
-(`doc/simulation_cost.rst`).
+wire loads, since no block is drawn yet. Every whole-circuit run reached its end, the THD run at tt and
+mismatch sample 15 included, which stopped with 'timestep too small' before the harness paced the time
+step after each clock edge (`doc/design_notes.rst`). The model, the logic's own bench and its flow are
+not built yet. A whole-circuit cycle costs some 2,700 Newton iterations against the plan's 1,200, and
+this CI run took 130 minutes against a limit of 120 (`doc/simulation_cost.rst`).
 
 The step response below is the tt run of the step bench in the same CI run.
 
@@ -53,24 +52,24 @@ The step response below is the tt run of the step bench in the same CI run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input-referred offset after calibration, with charge injection, 250 cycles after reset release | at least -1, at most 1 | 0.2206 | mV | fast_hot | 0.1551 | 0.2206 | met on the schematic |
-| the same in 20 fixed-seed mismatch samples at typical | at least -1, at most 1 |  | mV |  |  |  | not measured |
-| input-referred offset before trim, reported | no limit |  | mV |  |  |  | not measured (stretch) |
-| THD at 3 Vpp differential, 3.90625 kHz, one 256-cycle period after settling | at most -68 |  | dBc |  |  |  | not measured |
-| THD stretch goal | at most -76 |  | dBc |  |  |  | not measured (stretch) |
+| input-referred offset after calibration, with charge injection, 250 cycles after reset release | at least -1, at most 1 | 0.2202 | mV | fast_hot | 0.1556 | 0.2202 | met on the schematic |
+| the same in 20 fixed-seed mismatch samples at typical | at least -1, at most 1 | -0.2736 | mV | tt sample 8 | -0.2736 | 0.1921 | met on the schematic |
+| input-referred offset before trim, reported | no limit | -3.696 | mV | tt, 3sigma of 20 samples | -3.696 | 5.0436 | measured on the schematic (stretch) |
+| THD at 3 Vpp differential, 3.90625 kHz, one 256-cycle period after settling | at most -68 | -103.52 | dBc | fast_hot | -105.11 | -103.52 | met on the schematic |
+| THD stretch goal | at most -76 | -103.52 | dBc | fast_hot | -105.11 | -103.52 | met on the schematic (stretch) |
 | corner frequency from the step-response time constant, 9.27 kHz within 3 % | at least 8.9919, at most 9.5481 | 9.2739 | kHz | fast_hot | 9.2735 | 9.2739 | met on the schematic |
 | whole circuit on transistors: DC gain after calibration, typical corner | at least 0.99, at most 1.01 | 1 |  | tt | 1 | 1 | met on the schematic |
 | whole circuit on transistors: DC gain after calibration, every corner | at least 0.99, at most 1.01 | 1.0001 |  | slow_cold | 1 | 1.0001 | met on the schematic |
 | OTA open-loop DC gain | at least 75 | 116.62 | dB | fast_hot | 116.62 | 122.12 | met on the schematic |
 | phase margin of the hold-phase loop | at least 55 | 70.032 | deg | fast_hot | 70.032 | 77.377 | met on the schematic |
 | phase margin of the common-mode feedback loop | at least 55 | 92.996 | deg | fast_hot | 92.996 | 93.385 | met on the schematic |
-| largest step of the offset DAC between adjacent codes, referred to the OTA input | at most 0.3 | 0.2228 | mV | fast_hot | 0.15781 | 0.2228 | met on the schematic |
+| largest step of the offset DAC between adjacent codes, referred to the OTA input | at most 0.3 | 0.22278 | mV | fast_hot | 0.15779 | 0.22278 | met on the schematic |
 | smaller of the two end-point offsets of the DAC, referred to the OTA input | at least 15 | 19.87 | mV | slow_cold | 19.87 | 28.024 | met on the schematic |
 | output noise, differential rms, estimated from OTA .noise plus kT/C | at most 150 | 140.19 | uV | fast_hot temp=125 | 134.05 | 140.19 | met on the schematic |
 | dynamic range from the model | at least 80 |  | dB |  |  |  | not measured (stretch) |
-| output common-mode error 20 us after a supply ramp from zero | at least -50, at most 50 | -7.349 | mV | fast_hot | -7.349 | -2.3705 | met on the schematic |
+| output common-mode error 20 us after a supply ramp from zero | at least -50, at most 50 | -7.45 | mV | fast_hot | -7.45 | -2.3695 | met on the schematic |
 | clock cycles from reset release to ready | at most 80 | 74 |  | tt | 74 | 74 | met on the schematic |
-| supply current from vdda in operation | at most 0.7 | 0.3863 | mA | tt | 0.3863 | 0.3863 | met on the schematic |
+| supply current from vdda in operation | at most 0.7 | 0.38585 | mA | tt | 0.38585 | 0.38585 | met on the schematic |
 | corner frequency of the real-number model against the transistors | at least -2, at most 2 |  | % |  |  |  | not measured |
 | failures of the calibration logic's benches | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack of the routed logic | at least 0 |  | ns |  |  |  | not measured |
@@ -78,6 +77,7 @@ The step response below is the tt run of the step bench in the same CI run.
 | routing violations of the logic | at most 0 |  |  |  |  |  | not measured |
 | unity-gain frequency of the hold-phase loop, which sets calibration growth and p2 settling | at least 5 | 6.1985 | MHz | fast_hot | 6.1985 | 7.2528 | met on the schematic |
 | output common-mode error after a common-mode current step in the switched loop, which shows its sign | at least -20, at most 20 | 10.3 | mV | fast_hot | 8.7381 | 10.3 | met on the schematic |
+| largest DAC step in 20 fixed-seed mismatch samples at fast_hot, where the step is largest (second review, case 3) | at most 0.3 | 0.29131 | mV | fast_hot sample 20 | 0.22649 | 0.29131 | met on the schematic |
 | largest on-resistance of the signal switches over 0.75 to 2.6 V | at most 2000 | 1225.6 | ohm | slow_cold | 852.8 | 1225.6 | met on the schematic |
 | largest on-resistance of the top-plate switches | at most 10000 | 7654.7 | ohm | slow_cold | 5405 | 7654.7 | met on the schematic |
 | largest on-resistance of the calibration switches | at most 1000 | 666.56 | ohm | slow_cold | 587.45 | 666.56 | met on the schematic |
@@ -101,8 +101,8 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGN
 everything that failed is on the pending list, `signoff/pending`.
 
 Run the whole filter at the typical corner (calibration, then a 1 V differential step), which also draws
-the step response into `doc/step_response.png`. It takes about 20 CPU minutes, since the whole circuit
-needs some 2,600 Newton iterations a cycle (`doc/simulation_cost.rst`):
+the step response into `doc/step_response.png`. It takes about 20 to 30 CPU minutes, since the whole
+circuit needs some 2,800 Newton iterations a cycle (`doc/simulation_cost.rst`):
 
     make sim
 
