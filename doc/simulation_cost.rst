@@ -15,7 +15,7 @@ Newton iterations a cycle
 From the ``.ci/run`` of commit f93a701 (2026-12-25, clean clone), over each whole run, start-up
 included. Since that commit the harness paces the time step in the 30 ns after each clk edge and in
 the first 2 us (``tb/harness.spice``, ``doc/design_notes.rst``), which costs 5 to 8 % more iterations
-in the calibration, step and THD decks and about 20 % more in the short startup deck, whose first
+in the calibration, step and THD decks and 22 to 26 % more in the short startup deck, whose first
 2 us are paced throughout; in exchange every run of the sign-off reached its end:
 
 .. list-table::
@@ -83,19 +83,20 @@ The ``.ci/run`` of commit f93a701 (2026-12-25, a clean clone with an empty HOME,
 120-minute limit. Other runs shared the cores for part of it: two 30 us cuts of a tolerance trial for
 about 10 minutes during the second wave of calibration runs, and two whole calibration runs of a
 solver trial (KLU, above) for its last 37 minutes, beside the sign-off's last two to seven runs.
-ngspice's analysis time a cycle at tt, with 8 runs sharing the 8 cores, was 5.90 s for the calibration deck (5.77 to 7.01 s in the samples), 7.20 s for
-the step deck, 7.28 s for the THD deck and 6.47 s for the start-up deck, some 24 to 29 times the
+ngspice's analysis time a cycle at tt, with 8 runs sharing the 8 cores, was 5.90 s for the
+calibration deck (5.77 to 7.01 s in the samples), 7.20 s for the step deck, 7.28 s for the THD deck and 6.47 s for the start-up deck, some 24 to 29 times the
 first issue's budget of 0.25 s.
 
 This machine is slower than the one of the CI run of 5d32322 (4,861 s): the startup deck at tt
 without pacing, run alone by signoff sim at the start of this session, took 2.12 ms an iteration,
 against 1.67 ms in that CI run with 8 runs sharing the cores. Pacing added 5 to 8 % to the iterations;
-the queue and the shared cores added the rest. signoff runs every bench, corner and sample from one queue on the 8 cores,
-in the order of the specification's rows: the 23 calibration runs first, in three waves of about 27
+the queue and the shared cores added the rest. signoff runs every bench, corner and sample from one
+queue on the 8 cores, in the order of the specification's rows: the 23 calibration runs first, in three waves of about 27
 minutes, then THD, step and startup. The THD run at tt no longer stops after 7 minutes, so the THD
 runs at slow_cold and fast_hot, about 44 minutes each, start only when the third wave ends and set
 the end. The analysis times of the sign-off's 79 runs add up to 53,634 s, 112 minutes on 8 cores even
-if they were packed without a gap. Halving the Newton count a cycle, the plan's 1,200, is the way to a CI run well inside the limit.
+if they were packed without a gap. Halving the Newton count a cycle, the plan's 1,200, is the way
+to a CI run well inside the limit.
 
 Tolerances and step control
 ---------------------------
