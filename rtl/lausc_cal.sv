@@ -6,10 +6,15 @@ module lausc_cal (
   input  logic       rst_n,
   output logic       ready,
   output logic       clear,
+  output logic       clear_n,
   output logic       cal,
+  output logic       cal_n,
   output logic       hold,
+  output logic       hold_n,
   output logic       strobe,
-  output logic [7:0] code
+  output logic       strobe_n,
+  output logic [7:0] code,
+  output logic [7:0] code_n
 );
 
   // Steps count cycles after the synchroniser lets go, so step 72 starts at
@@ -26,15 +31,15 @@ module lausc_cal (
   // Every flop resets to zero, so a simulator that starts its flops at zero
   // (Verilator in d_cosim) starts in reset without an edge on rst_n. The
   // search therefore runs on the signed trim, and cal and clear are kept
-  // inverted.
+  // inverted (cal_q is high when cal is low).
   logic [1:0] sync;
   logic       rst_sync_n;
   logic [6:0] step, step_next;
   logic [2:0] phase;
   logic [2:0] trial, trial_next;
   logic [7:0] trim, trim_next;
-  logic       cal_n, clear_n;
-  logic       cal_n_next, clear_n_next, hold_next, strobe_next, ready_next;
+  logic       cal_q, clear_q, comp_q;
+  logic       cal_q_next, clear_q_next, hold_next, strobe_next, ready_next;
 
   // Synchronise the reset release
   always_ff @(posedge clk or negedge rst_n) begin
@@ -53,7 +58,7 @@ module lausc_cal (
     trim_next  = trim;
     trial_next = trial;
     if (step_next > SearchStart && step_next <= ClearStart && phase == 3'd0) begin
-      if (comp) trim_next[3'd7 - trial] = ~trim_next[3'd7 - trial];
+      if (comp_q) trim_next[3'd7 - trial] = ~trim_next[3'd7 - trial];
       if (step_next != ClearStart) begin
         trial_next = trial + 3'd1;
         trim_next[3'd7 - trial_next] = ~trim_next[3'd7 - trial_next];
@@ -63,17 +68,17 @@ module lausc_cal (
 
   // Decode the switch controls
   always_comb begin
-    clear_n_next = 1'b0;
-    cal_n_next   = 1'b0;
+    clear_q_next = 1'b0;
+    cal_q_next   = 1'b0;
     hold_next    = 1'b0;
     strobe_next  = 1'b0;
     ready_next   = 1'b0;
     if (step_next >= RunStart) begin
-      clear_n_next = 1'b1;
-      cal_n_next   = 1'b1;
+      clear_q_next = 1'b1;
+      cal_q_next   = 1'b1;
       ready_next   = 1'b1;
     end else if (step_next >= SearchStart && step_next < ClearStart) begin
-      clear_n_next = phase >= PhaseOpen;
+      clear_q_next = phase >= PhaseOpen;
       hold_next    = phase >= PhaseOpen && phase < PhaseDecide;
       strobe_next  = phase == PhaseStrobe;
     end
@@ -85,26 +90,38 @@ module lausc_cal (
       step    <= '0;
       trial   <= '0;
       trim    <= '0;
-      clear_n <= 1'b0;
-      cal_n   <= 1'b0;
+      clear_q <= 1'b0;
+      cal_q   <= 1'b0;
       hold    <= 1'b0;
       strobe  <= 1'b0;
       ready   <= 1'b0;
+      comp_q  <= 1'b0;
     end else begin
       step    <= step_next;
       trial   <= trial_next;
       trim    <= trim_next;
-      clear_n <= clear_n_next;
-      cal_n   <= cal_n_next;
+      clear_q <= clear_q_next;
+      cal_q   <= cal_q_next;
       hold    <= hold_next;
       strobe  <= strobe_next;
       ready   <= ready_next;
+      // The comparator holds its decision only while strobe is high, so
+      // take it at the edge that ends the strobe cycle. strobe falls a few
+      // ns after this edge, through the bridge and the level shifter.
+      if (strobe) comp_q <= comp;
     end
   end
 
   // Offset binary for the DAC
   assign code  = trim ^ 8'h80;
-  assign cal   = ~cal_n;
-  assign clear = ~clear_n;
+  assign cal   = ~cal_q;
+  assign clear = ~clear_q;
+
+  // Drive both polarities, so the level shifters need no core inverter
+  assign code_n   = ~code;
+  assign cal_n    = cal_q;
+  assign clear_n  = clear_q;
+  assign hold_n   = ~hold;
+  assign strobe_n = ~strobe;
 
 endmodule

@@ -2,13 +2,12 @@
 .include lausc_filter_caps.spice
 
 .subckt lausc_filter inp inn outp outn vcm foldp foldn
-+ p1 p1b p1a p1ab p2 p2b p2a p2ab c1 c1b c2 c2b
-+ cal calb clear clearb hold holdb
++ p1 p1b p1a p1ab p2 p2b p2a p2ab c2 c2b clear clearb hold holdb
 + vbp vbpc vbnc vbn vbp2 vref1 vdda vss
 
-* OTA and its common-mode feedback
+* OTA and its common-mode feedback; the CMFB refreshes in p1, which runs during calibration too
 Xota vgp vgn outp outn o1p o1n foldp foldn vcmc1 vcmc2 vbp vbpc vbnc vdda vss lausc_ota
-Xcmfb outp outn o1p o1n vcmc1 vcmc2 vcm vref1 vbn vbp2 c1 c1b c2 c2b vdda vss lausc_cmfb
+Xcmfb outp outn o1p o1n vcmc1 vcmc2 vcm vref1 vbn vbp2 p1 p1b c2 c2b vdda vss lausc_cmfb
 
 * capacitor array
 Xcaps tsp bsp tsn bsn tdp odp tdn odn vgp vgn outp outn vss lausc_filter_caps
@@ -35,12 +34,6 @@ Xs7p tdp vgn p2a p2ab vdda vss lausc_tgate wn=0.5u wp=1.5u
 Xs7n tdn vgp p2a p2ab vdda vss lausc_tgate wn=0.5u wp=1.5u
 Xs8p odp outp p2 p2b vdda vss lausc_tgate
 Xs8n odn outn p2 p2b vdda vss lausc_tgate
-
-* park Cs and Cd bottom plates at vcm during calibration
-Xscsp bsp vcm cal calb vdda vss lausc_tgate
-Xscsn bsn vcm cal calb vdda vss lausc_tgate
-Xscdp odp vcm cal calb vdda vss lausc_tgate
-Xscdn odn vcm cal calb vdda vss lausc_tgate
 
 * calibration: clear shorts each Cf, hold ties the virtual grounds to vcm
 Xclrp vgn outp clear clearb vdda vss lausc_tgate wn=4u wp=20u ngp=2

@@ -23,27 +23,25 @@ Xron outn strobe vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2
 Xrxp xp strobe vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xrxn xn strobe vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* buffer both sides equally to keep the stored state from pulling the next decision
-Xsetn set outp vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xsetp set outp vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xrstn rst outn vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xrstp rst outn vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* buffer outn onto vddd
+* outn stays high when inp is above inn, so comp follows it through two inverters. The first is
+* thick-oxide because its gate sees vdda, and its PMOS stays off while outn is high since the gate
+* is above its source. That PMOS has only vddd of gate drive, so it is twice as wide. comp reads
+* high during reset and is valid only while strobe is high.
+Xmidn mid outn vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xmidp mid outn vddd vddd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xcompn comp mid vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xcompp comp mid vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* hold the decision in a NOR latch, set when inp is above inn
-Xq1n q rst vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xq2n q qb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xq1p q1 rst vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xq2p q qb q1 vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xb1n qb set vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xb2n qb q vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xb1p qb1 set vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xb2p qb q qb1 vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* load outp alike
+* A copy of the thick-oxide inverter matches the gate charge on outn at every level of the swing,
+* its Miller charge as the output switches included, and tracks the corner and vddd. A fixed
+* capacitor would match at one level alone and leave an offset that moves with the corner.
+Xdummyn dummy outp vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xdummyp dummy outp vddd vddd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* buffer onto vddd
-* The first inverter is thick-oxide because its gate sees vdda. Its PMOS stays off while q is
-* high since the gate is above its source.
-Xdn qd q vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xdp qd q vddd vddd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xbn comp qd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xbp comp qd vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* add estimated wire, 30 um on each output and 50 um on strobe, until drawn
+Cwoutp outp vss 6f
+Cwoutn outn vss 6f
+Cwstrobe strobe vss 10f
 .ends

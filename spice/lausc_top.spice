@@ -1,32 +1,33 @@
 * lausc top level
 .include lausc_filter.spice
 
-.subckt lausc_analog inp inn outp outn clk iref cal clear hold strobe
-+ code0 code1 code2 code3 code4 code5 code6 code7 comp vdda vddd vss
+.subckt lausc_analog inp inn outp outn clk iref cal cal_n clear clear_n hold hold_n strobe strobe_n
++ code0 code1 code2 code3 code4 code5 code6 code7
++ code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 code_n7 comp vdda vddd vss
 
-* raise the clock and the logic outputs to vdda
-Xlu_clk clk clkh clkhb vddd vdda vss lausc_levelup
-Xlu_cal cal calh calhb vddd vdda vss lausc_levelup
-Xlu_clear clear clearh clearhb vddd vdda vss lausc_levelup
-Xlu_hold hold holdh holdhb vddd vdda vss lausc_levelup
-Xlu_strobe strobe strobeh strobehb vddd vdda vss lausc_levelup
-Xlu_d0 code0 d0 d0b vddd vdda vss lausc_levelup_bare
-Xlu_d1 code1 d1 d1b vddd vdda vss lausc_levelup_bare
-Xlu_d2 code2 d2 d2b vddd vdda vss lausc_levelup_bare
-Xlu_d3 code3 d3 d3b vddd vdda vss lausc_levelup_bare
-Xlu_d4 code4 d4 d4b vddd vdda vss lausc_levelup_bare
-Xlu_d5 code5 d5 d5b vddd vdda vss lausc_levelup_bare
-Xlu_d6 code6 d6 d6b vddd vdda vss lausc_levelup_bare
-Xlu_d7 code7 d7 d7b vddd vdda vss lausc_levelup_bare
+* raise the clock and the logic outputs to vdda; the logic gives both polarities
+Xlu_clk clk clkh vddd vdda vss lausc_levelup_clk
+Xlu_cal cal cal_n calh calhb vdda vss lausc_levelup_bare
+Xlu_clear clear clear_n clearh clearhb vdda vss lausc_levelup
+Xlu_hold hold hold_n holdh holdhb vdda vss lausc_levelup
+Xlu_strobe strobe strobe_n strobeh strobehb vdda vss lausc_levelup_bare
+Xlu_d0 code0 code_n0 d0 d0b vdda vss lausc_levelup_bare
+Xlu_d1 code1 code_n1 d1 d1b vdda vss lausc_levelup_bare
+Xlu_d2 code2 code_n2 d2 d2b vdda vss lausc_levelup_bare
+Xlu_d3 code3 code_n3 d3 d3b vdda vss lausc_levelup_bare
+Xlu_d4 code4 code_n4 d4 d4b vdda vss lausc_levelup_bare
+Xlu_d5 code5 code_n5 d5 d5b vdda vss lausc_levelup_bare
+Xlu_d6 code6 code_n6 d6 d6b vdda vss lausc_levelup_bare
+Xlu_d7 code7 code_n7 d7 d7b vdda vss lausc_levelup_bare
 
-* four-phase clock, gated by cal; the CMFB phases run always
-Xclkgen clkh calh p1 p1b p1a p1ab p2 p2b p2a p2ab c1 c1b c2 c2b vdda vss lausc_clkgen
+* four-phase clock; cal stops phase 2 alone
+Xclkgen clkh calh p1 p1b p1a p1ab p2 p2b p2a p2ab c2 c2b vdda vss lausc_clkgen
 
 * bias, trim DAC, filter and calibration comparator
 Xbias iref vbp vbpc vbnc vbn vbp2 vref1 vcm vbdac vdda vss lausc_bias
 Xdac foldp foldn d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b d5 d5b d6 d6b d7 d7b calh calhb vbdac vdda vss lausc_dac
-Xfilter inp inn outp outn vcm foldp foldn p1 p1b p1a p1ab p2 p2b p2a p2ab c1 c1b c2 c2b
-+ calh calhb clearh clearhb holdh holdhb vbp vbpc vbnc vbn vbp2 vref1 vdda vss lausc_filter
+Xfilter inp inn outp outn vcm foldp foldn p1 p1b p1a p1ab p2 p2b p2a p2ab c2 c2b
++ clearh clearhb holdh holdhb vbp vbpc vbnc vbn vbp2 vref1 vdda vss lausc_filter
 Xlatch outp outn strobeh comp vdda vddd vss lausc_latch
 
 * estimated wire loads of the phase and code lines, 20 fF per 100 um
@@ -52,12 +53,16 @@ Cw_foldn foldn vss 20f
 
 * calibration logic; clk is the pin net that also feeds the clock level shifter
 acal_in [clk comp rst_n] [clk_d comp_d rst_n_d] lausc_cal_in
-acal [clk_d comp_d rst_n_d] [ready_d clear_d cal_d hold_d strobe_d
-+ code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] lausc_cal_logic
-acal_out [ready_d clear_d cal_d hold_d strobe_d
-+ code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
-+ [ready clear cal hold strobe code7 code6 code5 code4 code3 code2 code1 code0] lausc_cal_out
+acal [clk_d comp_d rst_n_d] [ready_d clear_d clear_n_d cal_d cal_n_d hold_d hold_n_d strobe_d strobe_n_d
++ code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
++ code_n7_d code_n6_d code_n5_d code_n4_d code_n3_d code_n2_d code_n1_d code_n0_d] lausc_cal_logic
+acal_out [ready_d clear_d clear_n_d cal_d cal_n_d hold_d hold_n_d strobe_d strobe_n_d
++ code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
++ code_n7_d code_n6_d code_n5_d code_n4_d code_n3_d code_n2_d code_n1_d code_n0_d]
++ [ready clear clear_n cal cal_n hold hold_n strobe strobe_n code7 code6 code5 code4 code3 code2 code1 code0
++ code_n7 code_n6 code_n5 code_n4 code_n3 code_n2 code_n1 code_n0] lausc_cal_out
 
-Xanalog inp inn outp outn clk iref cal clear hold strobe
-+ code0 code1 code2 code3 code4 code5 code6 code7 comp vdda vddd vss lausc_analog
+Xanalog inp inn outp outn clk iref cal cal_n clear clear_n hold hold_n strobe strobe_n
++ code0 code1 code2 code3 code4 code5 code6 code7
++ code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 code_n7 comp vdda vddd vss lausc_analog
 .ends lausc_top

@@ -22,11 +22,14 @@ ccomp comp 0 20f
 .model lausc_cal_in adc_bridge in_low={vdd_core/2} in_high={vdd_core/2}
 .model lausc_cal_out dac_bridge out_low=0 out_high={vdd_core} t_rise=1n t_fall=1n
 acal_in [clk comp rst_n] [clk_d comp_d rst_n_d] lausc_cal_in
-acal [clk_d comp_d rst_n_d] [ready_d clear_d cal_d hold_d strobe_d
-+ code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] lausc_cal_logic
-acal_out [ready_d clear_d cal_d hold_d strobe_d
-+ code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
-+ [ready clear cal hold strobe code7 code6 code5 code4 code3 code2 code1 code0] lausc_cal_out
+acal [clk_d comp_d rst_n_d] [ready_d clear_d clear_n_d cal_d cal_n_d hold_d hold_n_d strobe_d strobe_n_d
++ code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
++ code_n7_d code_n6_d code_n5_d code_n4_d code_n3_d code_n2_d code_n1_d code_n0_d] lausc_cal_logic
+acal_out [ready_d clear_d clear_n_d cal_d cal_n_d hold_d hold_n_d strobe_d strobe_n_d
++ code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
++ code_n7_d code_n6_d code_n5_d code_n4_d code_n3_d code_n2_d code_n1_d code_n0_d]
++ [ready clear clear_n cal cal_n hold hold_n strobe strobe_n code7 code6 code5 code4 code3 code2 code1 code0
++ code_n7 code_n6 code_n5 code_n4 code_n3 code_n2 code_n1 code_n0] lausc_cal_out
 
 * level-shifter inputs as the load
 cready ready 0 10f

@@ -2,21 +2,37 @@
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd_core}
+
+* logic outputs in both polarities, from the core supply through 1 kOhm
 vin src 0 pulse(0 {vdd_core} 50n 1n 1n 199n 400n)
+vinb srcb 0 pulse({vdd_core} 0 50n 1n 1n 199n 400n)
 rin src in 1k
-xdut in out outb vddd vdda 0 lausc_levelup
+rinb srcb inb 1k
+
+* buffered shifter into the wire of a calibration switch pair
+xdut in inb out outb vdda 0 lausc_levelup
 cout out 0 50f
 coutb outb 0 50f
 
 * the unbuffered code-bit shifter into a DAC steering gate and 20 fF of wire
-xbare in bout boutb vddd vdda 0 lausc_levelup_bare
+xbare in inb bout boutb vdda 0 lausc_levelup_bare
 xgate 0 bout 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xgateb 0 boutb 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 cbout bout 0 20f
 cboutb boutb 0 20f
 
+* the unbuffered cal shifter into the cal lines: 60 fF of wire each, the clock generator's cal input
+* and its wire on calh, a DAC switch gate on each
+xbcal in inb calo calob vdda 0 lausc_levelup_bare
+ccalo calo 0 85f
+ccalob calob 0 65f
+
+* the clock shifter, which makes its own complement, into the clock generator's input
+xclk in cout vddd vdda 0 lausc_levelup_clk
+cclk cout 0 30f
+
 .control
-save in out outb bout boutb vdda vddd vdda#branch vddd#branch
+save in out outb bout boutb calo calob cout vdda vddd vdda#branch vddd#branch
 tran 0.05n 850n
 meas tran vdda_level find v(vdda) at=1n
 meas tran vddd_level find v(vddd) at=1n
@@ -38,7 +54,17 @@ meas tran t_boutb_fall trig v(in) val=hin rise=2 targ v(boutb) val=hout fall=2
 meas tran t_boutb_rise trig v(in) val=hin fall=2 targ v(boutb) val=hout rise=2
 let bare_delay_ns = 1e9*max(max(t_bout_rise, t_bout_fall), max(t_boutb_rise, t_boutb_fall))
 echo "bare_delay_ns = $&bare_delay_ns"
-let delay_max_ns = max(max(max(out_rise_ns, out_fall_ns), max(outb_rise_ns, outb_fall_ns)), bare_delay_ns)
+meas tran t_calo_rise trig v(in) val=hin rise=2 targ v(calo) val=hout rise=2
+meas tran t_calo_fall trig v(in) val=hin fall=2 targ v(calo) val=hout fall=2
+meas tran t_calob_fall trig v(in) val=hin rise=2 targ v(calob) val=hout fall=2
+meas tran t_calob_rise trig v(in) val=hin fall=2 targ v(calob) val=hout rise=2
+let cal_delay_ns = 1e9*max(max(t_calo_rise, t_calo_fall), max(t_calob_rise, t_calob_fall))
+echo "cal_delay_ns = $&cal_delay_ns"
+meas tran t_cout_rise trig v(in) val=hin rise=2 targ v(cout) val=hout rise=2
+meas tran t_cout_fall trig v(in) val=hin fall=2 targ v(cout) val=hout fall=2
+let clk_delay_ns = 1e9*max(t_cout_rise, t_cout_fall)
+echo "clk_delay_ns = $&clk_delay_ns"
+let delay_max_ns = max(max(max(out_rise_ns, out_fall_ns), max(outb_rise_ns, outb_fall_ns)), max(max(bare_delay_ns, cal_delay_ns), clk_delay_ns))
 echo "out_rise_ns = $&out_rise_ns"
 echo "out_fall_ns = $&out_fall_ns"
 echo "outb_rise_ns = $&outb_rise_ns"
