@@ -12,11 +12,22 @@ Vsn sn vss sin({vdd/2} {-amp} {ftone} 0 0 {phase})
 .tran 10n 390u 0 50n uic
 
 .control
-save outp outn ready
+save outp outn ready clk
 run
+
+* refuse a run that outlasts the bench clock, since the filter would freeze without an error;
+* such a run writes no record and prints no figure, so its measurement fails
+meas tran clk_last when v(clk)=0.6 fall=last
+let t_end = time[length(time) - 1]
+if clk_last < t_end - 1u
+  echo "Error: the transient runs past the end of the bench clock"
+end
+
 meas tran t_ready when v(ready)=0.6 rise=1
 let out = v(outp) - v(outn)
-wrdata thd.txt out
+if clk_last >= t_end - 1u
+  wrdata thd.txt out
+end
 rusage traniter tranpoints time
 .endc
 .end

@@ -8,7 +8,7 @@ from pathlib import Path
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="tb/clock.spice")
-    parser.add_argument("--cycles", type=int, default=520)
+    parser.add_argument("--cycles", type=int, default=1300)
     args = parser.parse_args()
 
     lines = ["* lausc bench clock",

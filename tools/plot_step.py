@@ -14,10 +14,10 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from lausc.measure import read_wrdata, sample_per_cycle, step_response  # noqa: E402
 
-FIRST = 90.47e-6
-STEP_TIME = 101.0e-6
+FIRST = 84.47e-6
+STEP_TIME = 87.0e-6
 PERIOD = 1e-6
-COUNT = 150
+COUNT = 103
 
 
 def main():
