@@ -349,3 +349,28 @@ The trim bench found no operating point at code 0 in one mismatch sample
    point before it. The bench now sweeps twice from code 128, where the OTA is balanced and the first
    operating point converges, down to 0 and up to 255; all 20 samples then ran, and the step at tt moved
    from 0.182155 to 0.18213 mV.
+
+A runt on p2 as calibration ended, with the lean clock generator
+   The clock generator of 44 MOS gates p2 and p2a with ``cal`` alone, so that p1 and the CMFB's
+   phases run through calibration. ``cal`` falls about 3 ns after a rising clk edge, while the delayed
+   clock ``d1`` is still low, and with ``cal`` straight into the p2 gate, p2 came back on until ``d1``
+   rose, a pulse of several ns just before p1 turned on. ``calx`` now follows ``cal`` up at once
+   and down some 15 ns later, through a long-channel pull-up into a MIM unit, so the gate opens only
+   after ``d1`` has risen. A rise of ``cal`` in mid phase 2, at reset, cuts p2 short, which does no harm.
+
+Phase 1 moved by 0.3 ns while cal was high
+   In the first version of the three-input NOR that makes p2, ``d1`` drove the device at the output,
+   so its gate load changed with ``cal``, and the cycle in which ``cal`` changed had p1 0.3 ns late.
+   ``calx`` now drives the device at the output, and ``d1`` and ``d2`` see the same load in both states.
+
+The lean comparator holds its decision only while strobe is high
+   The comparator of 17 MOS has no output latch, so ``comp`` returns to its reset level once the strobe
+   falls. The logic takes ``comp`` into ``comp_q`` at the clock edge that ends the strobe cycle, before
+   the strobe falls through the bridge and the shifter, and decides the trial bit from ``comp_q`` one
+   edge later. The ``latch`` bench reads each decision 80 ns before the strobe falls. The slowest
+   1 mV decision is 47.2 ns at ``slow_cold`` (input common mode 0.9 V), against 23.3 ns for the
+   comparator before (signoff sim, 2026-12-25), and 100 ns is allowed.
+
+Two signoff sim runs of one configuration collided
+   ``signoff sim`` of two benches at once, each with the default output folder, stopped with 'another
+   run is using build/signoff/lausc.sim.X'. Each parallel run now gets its own folder with ``--out``.

@@ -111,3 +111,75 @@ Second review
        0.294 mV; signoff sim, 2026-12-25). The limit holds, with little margin; tighter matching or
        thermometer-coded top bits stay open for the DAC's redesign against case 1.
      - ``trim_step_hot_mismatch`` row (project's own).
+
+Review of the simulation-cost change
+------------------------------------
+
+The change that cut the cost of a whole-circuit cycle (phase 1 running through calibration, the four
+parking switches of the Cs and Cd bottom plates removed, both logic polarities into bare level shifters,
+and the 17-MOS comparator whose decision the logic registers) was reviewed before it landed, by reading
+the netlists, benches and RTL and working cases by hand at the worst corner. No simulation was run for
+the review; where a figure came from a bench already run on the changed netlists, that bench is named.
+Twelve further cases were worked and found harmless, among them the charge that p1 moves onto ``vcm``
+while ``hold`` ties both virtual grounds to it (about 6 uV at the OTA input at ``fast_hot``), the
+floating Cs and Cd plates in phase 2 of calibration (jumps of 0.15 to 0.25 V, inside the rails), the
+first filtering cycle after ``cal`` falls, shifters whose two inputs are briefly not complements, and
+whether the registered decision shifts the search by a cycle (it does not).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The new rows hold the calibration deck to 2,000 Newton iterations a cycle, and the changed circuit
+       takes about 2,500, so every corner and sample misses them and the verdict would be FAIL.
+     - moderate
+     - Both rows stand in ``signoff/pending`` with their figures and the attempts recorded in
+       ``doc/design_notes.rst``.
+     - ``newton_calibration`` and ``newton_calibration_mismatch``.
+   * - 2
+     - The strobe now comes from a bare shifter and rises in 4.8 to 5.7 ns, so the Vth mismatch of the
+       comparator's reset devices becomes a release skew, an estimated 1 mV sigma more offset (5.6 mV at
+       3 sigma against the plan's 8 mV, 43 uV at the OTA input after the open-loop growth).
+     - minor
+     - A comparator offset row in mismatch samples, or a buffered strobe.
+     - Nothing directly; the ``latch`` bench runs nominal devices. It stands in ``signoff/pending``.
+   * - 3
+     - The ``levelup`` bench loaded the bare shifter with 20 fF, but ``cal`` drives about 85 fF
+       (``calh``) and 65 fF (``calhb``).
+     - minor
+     - The bench now has a bare shifter with the cal loads: 8.45 ns at ``slow_cold`` against the 10 ns row
+       (signoff sim, 2026-12-26).
+     - ``levelup_delay``.
+   * - 4
+     - The comparator holds its decision only while strobe is high, but ``tb/cal_cosim_smoke.spice``
+       still scripts a ``comp`` that holds between strobes, so no block-level run would see logic that
+       reads ``comp`` after the strobe.
+     - minor
+     - The logic's self-checking bench must model the comparator as built.
+     - The whole-circuit ``offset`` rows; the logic bench is not built yet (pending).
+   * - 5
+     - Each clock-generator delay cell takes about 10 ns, not the 7.2 to 8.1 ns its comment said, so
+       p1 turns on some 24 ns after the clk edge, 6 ns inside the harness's 30 ns paced window. A low
+       supply when hot would move it near the window's end.
+     - minor
+     - The comment is corrected. The crossing runs must check the margin, or the window grows to 40 ns.
+     - ``corner_crossings`` (pending).
+   * - 6
+     - The open-loop window is 4 us, not the plan's 5 us (``hold`` rises in phase 2, the strobe in
+       phase 6), which was so before the change. The growth is about 131 instead of 164 at
+       ``fast_hot``, so an 8 mV comparator offset leaves 61 uV at the OTA input instead of 49 uV.
+     - minor
+     - Accepted; the offset budget still closes.
+     - ``offset`` and ``offset_mismatch`` rows.
+   * - 7
+     - The README's block diagram and the step deck's comment still described the old clock phases and
+       ready time.
+     - minor
+     - Both are updated.
+     - None needed.

@@ -19,7 +19,7 @@ and then raises `ready`.
                    lausc_dac (fold nodes)                           ▼
                            ▲ code[7:0], cal, clear, hold, strobe ◄── lausc_cal (logic, vddd)
                            └── lausc_levelup ◄──────────────────────┘   ──► ready
-   clk ──► lausc_levelup ──► lausc_clkgen ──► p1, p1a, p2, p2a, c1, c2 and complements
+   clk ──► lausc_levelup ──► lausc_clkgen ──► p1, p1a, p2, p2a, c2 and complements
 ```
 
 ## Pins
