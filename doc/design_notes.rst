@@ -55,8 +55,7 @@ Verilator starts every flop at zero
    Every flop now resets to zero: ``cal`` and ``clear`` are stored inverted, and the search runs on the
    signed trim with ``code = trim ^ 0x80``.
 
-vlnggen reports success when Verilator or the compiler failed, and names its library after the first
-``.v`` file
+vlnggen reports success on a failed build and names its library after the first ``.v`` file
    ``tools/build_cosim.sh`` links the wrapper under a ``.v`` name and checks that the library exists and
    exports ``Cosim_setup``.
 
@@ -112,7 +111,7 @@ CI failed on an OPEN verdict
    with the project name and the checks, so the run of commit bb4166b failed CI although its verdict
    was OPEN. The verdict is now matched as a prefix.
 
-A clock generator with RC delays on falling edges only (set aside on branch ``clkgen-rc-delay``)
+A clock generator with RC delays on falling edges only (set aside, its branch not kept)
    With the long-channel delay chains, each clock edge moves some 20 gates in five separate bursts; a
    profiling deck (the calibration deck cut to 12.6 us at tt, run by ngspice outside signoff) took about
    690 accepted timepoints a cycle, 9 CPU s a cycle. A second design made each delay one inverter whose
@@ -282,7 +281,7 @@ Whole-circuit runs stop with NaN node voltages: THD at tt and mismatch sample 15
    ``tran`` (with or without ``reset``) the co-simulated logic kept its outputs at zero, so clear and
    the code bits never rose and the filter drifted by 0.9 V in 20 us.
 
-   Pacing the time step was tried next, on branch ``step-pacing`` (runs by ngspice and signoff sim
+   Pacing the time step was tried next, on a branch that was not kept (runs by ngspice and signoff sim
    outside CI, 2026-12-25). A sine on an isolated 10 pF capacitor in the harness, present only in the
    40 ns after each clk edge and in the first 2 us, makes the truncation-error control keep the step
    short exactly there. With a 20 ns period (steps under about 1 ns), every 20 us cut with pacing
@@ -308,7 +307,7 @@ Whole-circuit runs stop with NaN node voltages: THD at tt and mismatch sample 15
    ns after a clk edge, outside the paced window, from the DAC's tail nodes and the OTA's fold and load
    nodes, like the runs at ``chgtol=3e-13``. Both search stops fall in the cycle that keeps or drops a
    trial bit (the 24th and 40th clk edge after reset release). So ``chgtol=1e-13`` trades the stops
-   near clock-generator edges for stops in the DAC, and the branch is not merged. Pacing at the
+   near clock-generator edges for stops in the DAC, and it was not merged. Pacing at the
    default ``chgtol`` has not run a whole sign-off; on the cuts it cost 12 to 16 % more iterations.
 
    Pacing at the default ``chgtol`` was then run by ngspice outside signoff on the decks that signoff
@@ -374,3 +373,11 @@ The lean comparator holds its decision only while strobe is high
 Two signoff sim runs of one configuration collided
    ``signoff sim`` of two benches at once, each with the default output folder, stopped with 'another
    run is using build/signoff/lausc.sim.X'. Each parallel run now gets its own folder with ``--out``.
+
+Every mismatch sample became a new die when the netlist changed
+   After the MOS cut, the offset before trim, read in reset in the 20 samples, spread over a 3-sigma
+   range of -6.15 to 5.85 mV, against -3.70 to 5.04 mV in the CI run of f93a701, and the offsets after
+   calibration over -0.343 to 0.250 mV, against -0.274 to 0.192 mV (CI run of cebf973). The kit draws
+   each device's mismatch with ``agauss`` as ngspice expands the netlist, from one stream seeded by the
+   sample, and 90 fewer MOS now stand ahead of the OTA in ``lausc_analog``, so sample k is no longer the
+   same die. Compare samples across netlist changes by their statistics, not one by one.

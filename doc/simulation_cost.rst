@@ -6,11 +6,151 @@ simulated clock cycle, a count that repeats on any machine. Every whole-circuit 
 ``rusage traniter tranpoints time``, and ``python3 -m lausc newton`` turns that into
 ``newton_per_cycle`` (iterations over the simulated time in cycles) and ``analysis_s_per_cycle``
 (ngspice's 'Total analysis time' over the same cycles, which depends on the machine and on how many
-runs share it). The plan's budget is 0.25 CPU s a cycle in the first issue and 1,200 iterations a cycle
-in its CI row; both are far off.
+runs share it). The time of a sign-off is the sum over its runs of cycles times iterations a cycle times
+the time an iteration, and the time an iteration grows with the MOS count, since ngspice evaluates
+every PSP103 device at every iteration, idle or not. The calibration deck is held to 2,000 iterations a
+cycle by the rows ``newton_calibration`` and ``newton_calibration_mismatch``.
+
+Transistors
+-----------
+
+The lean clock generator, the bare level shifters fed by both logic polarities, the comparator without
+an output latch, and phase 1 running through calibration (which removed the four parking switches) took
+the whole circuit from 345 to 255 MOS:
+
+=====================  ======  ===
+Block                  Before  Now
+=====================  ======  ===
+Level shifters (13)    98      64
+Clock generator        82      44
+Switches               46      38
+Comparator             27      17
+DAC                    27      27
+Bias                   25      25
+CMFB                   24      24
+OTA                    16      16
+Total                  345     255
+=====================  ======  ===
+
+Newton iterations a cycle now
+-----------------------------
+
+Whole runs, start-up and the search included, from the ``.ci/run`` of commit cebf973 (2026-12-26, a clean
+clone, 8 cores). "Before" is the ``.ci/run`` of f93a701. The typical figures are the same, to the digit,
+in the ``signoff sim`` runs of each bench made before that CI run.
+
+================  ============  ==========  ==================  ==================  ==================
+Deck              Cycles a run  Runs in a   tt                  slow_cold           fast_hot
+                  (before)      sign-off    (before)            (before)            (before)
+================  ============  ==========  ==================  ==================  ==================
+``calibration``   261.6 (270)   23          2,480.5 (2,732)     2,502.3 (2,735)     2,460.5 (2,691)
+``step``          187 (250)     3           2,496.1 (2,788)     2,514.5 (2,779)     2,478.3 (2,703)
+``thd``           390 (390)     3           2,565.2 (2,834)     2,612.7 (2,852)     2,536.3 (2,763)
+``startup``       30 (30)       3           2,258.8 (2,391)     2,224.2 (2,328)     2,303.4 (2,386)
+================  ============  ==========  ==================  ==================  ==================
+
+The 20 mismatch samples of the calibration deck at tt counted 2,444.3 to 2,493.5 (2,711 to 2,755
+before).
+
+In that CI run, with 8 runs sharing the 8 cores, a cycle took 2.95 to 3.31 s of analysis in the
+calibration runs, 3.05 to 3.21 s in the step runs and 3.25 to 3.41 s in the THD runs. The 32
+whole-circuit runs took 19.49 million iterations and 24,816 s of analysis, 1.27 ms an iteration, where
+the CI run of f93a701 spent about 2.2 ms an iteration and 53,634 s on all its runs, nearly all of it
+whole-circuit. The time an iteration fell by 42 %. If it scales with the MOS count, the 26 % fewer
+MOS account for most of that; the rest is the machine and its load, which these runs cannot separate.
+
+Where the iterations go
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The step deck at tt (the record of its ``signoff sim`` run, 80 filtering cycles from 100 us) took 564
+accepted timepoints a cycle, 752 with the rejected ones, and 3.3 iterations a timepoint. About 530 of
+the accepted timepoints lie in the 50 ns after the two clk edges, in three bursts an edge: at the edge
+(the clock shifter and the advanced phase that ends), one delay later (the main phase that ends) and
+two delays later (the new phase). The rest of the cycle takes one timepoint every 50 ns, the step
+limit. A burst costs about the same number of timepoints whatever its speed, so the count of bursts,
+not the speed of the gates, sets the cost; three an edge is the least that a non-overlapping clock with
+advanced phases allows.
+
+Attempts on the 2,000 limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows on 2,000 iterations a cycle are not met; they stand in ``signoff/pending`` with these attempts:
+
+1. The lean clock generator (three bursts an edge, 44 MOS) with the other MOS cuts: 2,732 to 2,480.5
+   at tt in the calibration deck, 9 % fewer.
+2. The solver's step control, on 60 us cuts of the step deck at tt (ngspice outside signoff on the deck
+   that signoff wrote, 2026-12-26, nine runs sharing the 8 cores): 142,196 iterations as in the
+   sign-off; 128,491 (10 % fewer) with no step pacing, which would still leave about 2,240 a cycle and
+   brings back the runs that stopped with NaN (``doc/design_notes.rst``); 142,509 with a smooth 40 ns
+   pacing window; 140,997 (1 % fewer) with a 100 ns step limit in place of 50 ns.
+3. Looser tolerances, recorded in ``doc/design_notes.rst``: ``chgtol=1e-13`` with pacing gave 2,099 to
+   2,135 a cycle, but 6 of 27 runs stopped; ``reltol=1e-3`` stopped both typical decks at 12.51 us.
+
+Shorter runs
+------------
+
+The step deck now starts its step 3 cycles after ready and ends 100 output samples after it, about six
+time constants, and the calibration deck ends with the two samples that start 250 cycles after reset
+release (the offset window of the specification). The THD window could not move earlier. The 390-cycle
+THD records of the ``signoff sim`` runs (2026-12-25) read, for a 256-cycle window whose first sample is
+at the time given:
+
+=========  ========  ========  ========  ========  ========  ========  =========
+Corner     84.47 us  86.47 us  89.47 us  94.47 us  104.47    114.47    134.47 us
+                                                   us        us        (sign-off)
+=========  ========  ========  ========  ========  ========  ========  =========
+tt         -97.19    -98.30    -99.87    -102.12   -105.19   -107.38   -109.55
+slow_cold  -93.52    -93.99    -94.68    -95.79    -97.72    -98.94    -99.43
+fast_hot   -96.89    -97.94    -99.42    -101.36   -102.54   -102.19   -102.28
+=========  ========  ========  ========  ========  ========  ========  =========
+
+No earlier window lies within 0.1 dB of the sign-off's, so the THD window stays 50 cycles after the
+filter starts, and the THD deck stays 390 cycles long. Each figure is far inside the -68 dBc limit; the
+difference is the filter's start-up transient, which decays with the 17.2-cycle time constant.
+
+Solver tolerance
+----------------
+
+The step and calibration decks at tt, run by ``signoff sim`` from a copy of the configuration with
+``reltol=1e-5`` in place of ``1e-4`` (2026-12-26):
+
+==========================  ===============  ===============
+Figure                      ``reltol=1e-4``  ``reltol=1e-5``
+==========================  ===============  ===============
+Corner frequency (kHz)      9.2736           9.2736
+Time constant (cycles)      17.162           17.162
+DC gain                     1.0001           1.0001
+Offset (mV)                 0.1796           0.1795
+Ready (cycles)              74               74
+Supply current (mA)         0.37889          0.37944
+Iterations a cycle, step    2,496.1          4,798.7
+Iterations a cycle, calib.  2,480.5          4,745.6
+==========================  ===============  ===============
+
+The corner and the gain agree to the digits printed, and the offset within 0.0001 mV, inside the
+0.1 %, 0.001 and 0.05 mV that the deck's options must hold; ``reltol=1e-4`` stays.
+
+CI
+--
+
+The ``.ci/run`` of commit cebf973 (2026-12-26, a clean clone with an empty HOME, 8 cores, nothing else
+running) took 3,310 s, 55 minutes, and ended SIGNOFF OPEN with every whole-circuit run at its end and
+every row met but those in ``signoff/pending``. The sign-off took 3,288 s of it. signoff queued the THD
+runs first, then the step and the 23 calibration runs, so that the three 390-cycle THD runs (about 22
+minutes each) ran beside the first calibration runs, and the last wave of calibration samples set the
+end.
+
+The parts still to come add the extracted core to every whole-circuit run and a transistor step run
+to the model bench at each corner. The extracted core adds parasitic capacitors but no MOS, and three
+more step runs add about 1,750 s of analysis at this CI run's 580 s a run. Packed on the 8 cores,
+that is some 4 to 10 minutes more, which leaves the finished project near 60 to 70 minutes, inside
+the 100 minutes allowed for it and, on this machine, inside 80.
+
+Before the lean clock generator
+-------------------------------
 
 Newton iterations a cycle
--------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 From the ``.ci/run`` of commit f93a701 (2026-12-25, clean clone), over each whole run, start-up
 included. Since that commit the harness paces the time step in the 30 ns after each clk edge and in
@@ -62,7 +202,7 @@ clock generator that cut this, the tolerance ``reltol=1e-3`` that stopped both t
 12.51 us, and what was measured of where the iterations go.
 
 Time an iteration
------------------
+~~~~~~~~~~~~~~~~~
 
 A 20 us cut of the calibration deck (mismatch sample 3, run by ngspice with 11 runs sharing the 8
 cores) took 110 s of analysis time for 44,700 iterations with the default sparse solver and 101 s with
@@ -76,7 +216,7 @@ iterations and 1,569 and 1,568 s, 2.11 ms an iteration, against 738,094 and 740,
 0.1797 and -0.2081 mV. Under a full load the saving is a few per cent at most.
 
 CI
---
+~~
 
 The ``.ci/run`` of commit f93a701 (2026-12-25, a clean clone with an empty HOME, 8 cores) took 7,771 s,
 130 minutes, and ended SIGNOFF OPEN with every whole-circuit run at its end. That is over the
@@ -99,7 +239,7 @@ if they were packed without a gap. Halving the Newton count a cycle, the plan's 
 to a CI run well inside the limit.
 
 Tolerances and step control
----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``doc/design_notes.rst`` records what was tried on the Newton count beside the clock generator:
 ``reltol=1e-3`` (both typical decks stopped at 12.51 us, and with pacing the calibration deck at tt

@@ -6,7 +6,9 @@ ends, on the 3.3 V devices of IHP SG13G2. It is a first-order lossy integrator o
 1/1.06 a cycle, a corner of 9.27 kHz at a 1 MHz clock. The input is sampled on the bottom plates from a
 four-phase non-overlapping clock with advanced phases. At reset release the filter nulls the offset of
 its own OTA with a signed 8-bit current DAC, found by a binary search that a StrongARM latch steers,
-and then raises `ready`.
+and then raises `ready`. During calibration phase 1 and the CMFB's phases run on, and `cal` stops
+phase 2 alone. The logic drives every control line in both polarities, so the shifters that raise
+them to vdda need no inverter on the core supply.
 
 ```
  inp ─1k─┐                 lausc_filter
@@ -37,14 +39,13 @@ and then raises `ready`.
 
 ## Results
 
-The figures below come from the `.ci/run` of commit f93a701 on 2026-12-25, run on a clean clone with an
-empty HOME, from its `build/signoff/lausc/spec/table.md`; that run ended SIGNOFF OPEN after 7,771 s.
-"Met on the schematic" means the transistor netlists were simulated with junction areas and estimated
-wire loads, since no block is drawn yet. Every whole-circuit run reached its end, the THD run at tt and
-mismatch sample 15 included, which stopped with 'timestep too small' before the harness paced the time
-step after each clock edge (`doc/design_notes.rst`). The model, the logic's own bench and its flow are
-not built yet. A whole-circuit cycle costs some 2,700 Newton iterations against the plan's 1,200, and
-this CI run took 130 minutes against a limit of 120 (`doc/simulation_cost.rst`).
+The figures below come from the `.ci/run` of commit cebf973 on 2026-12-26, run on a clean clone with an
+empty HOME, from its `build/signoff/lausc/spec/table.md`; that run ended SIGNOFF OPEN after 3,310 s
+(55 minutes), inside the 80-minute aim. "Met on the schematic" means the transistor netlists were
+simulated with junction areas and estimated wire loads, since no block is drawn yet. Every
+whole-circuit run reached its end. The model, the logic's own bench and its flow are not built yet.
+A whole-circuit cycle costs some 2,450 to 2,600 Newton iterations, over the 2,000 that the rows on the
+calibration deck allow, so those two rows stand in `signoff/pending` (`doc/simulation_cost.rst`).
 
 The step response below is the tt run of the step bench in the same CI run.
 
@@ -52,14 +53,17 @@ The step response below is the tt run of the step bench in the same CI run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input-referred offset after calibration, with charge injection, 250 cycles after reset release | at least -1, at most 1 | 0.2202 | mV | fast_hot | 0.1556 | 0.2202 | met on the schematic |
-| the same in 20 fixed-seed mismatch samples at typical | at least -1, at most 1 | -0.2736 | mV | tt sample 8 | -0.2736 | 0.1921 | met on the schematic |
-| input-referred offset before trim, reported | no limit | -3.696 | mV | tt, 3sigma of 20 samples | -3.696 | 5.0436 | measured on the schematic (stretch) |
-| THD at 3 Vpp differential, 3.90625 kHz, one 256-cycle period after settling | at most -68 | -103.52 | dBc | fast_hot | -105.11 | -103.52 | met on the schematic |
-| THD stretch goal | at most -76 | -103.52 | dBc | fast_hot | -105.11 | -103.52 | met on the schematic (stretch) |
-| corner frequency from the step-response time constant, 9.27 kHz within 3 % | at least 8.9919, at most 9.5481 | 9.2739 | kHz | fast_hot | 9.2735 | 9.2739 | met on the schematic |
-| whole circuit on transistors: DC gain after calibration, typical corner | at least 0.99, at most 1.01 | 1 |  | tt | 1 | 1 | met on the schematic |
-| whole circuit on transistors: DC gain after calibration, every corner | at least 0.99, at most 1.01 | 1.0001 |  | slow_cold | 1 | 1.0001 | met on the schematic |
+| THD at 3 Vpp differential, 3.90625 kHz, one 256-cycle period after settling | at most -68 | -99.43 | dBc | slow_cold | -109.55 | -99.43 | met on the schematic |
+| THD stretch goal | at most -76 | -99.43 | dBc | slow_cold | -109.55 | -99.43 | met on the schematic (stretch) |
+| corner frequency from the step-response time constant, 9.27 kHz within 3 % | at least 8.9919, at most 9.5481 | 9.2738 | kHz | fast_hot | 9.2735 | 9.2738 | met on the schematic |
+| whole circuit on transistors: DC gain after calibration, typical corner | at least 0.99, at most 1.01 | 1.0001 |  | tt | 1.0001 | 1.0001 | met on the schematic |
+| whole circuit on transistors: DC gain after calibration, every corner | at least 0.99, at most 1.01 | 1.0002 |  | slow_cold | 1 | 1.0002 | met on the schematic |
+| input-referred offset after calibration, with charge injection, 250 cycles after reset release | at least -1, at most 1 | 0.2203 | mV | fast_hot | 0.1555 | 0.2203 | met on the schematic |
+| the same in 20 fixed-seed mismatch samples at typical | at least -1, at most 1 | -0.3427 | mV | tt sample 15 | -0.3427 | 0.2496 | met on the schematic |
+| input-referred offset before trim, reported | no limit | -6.1529 | mV | tt, 3sigma of 20 samples | -6.1529 | 5.8533 | measured on the schematic (stretch) |
+| output common-mode error 20 us after a supply ramp from zero | at least -50, at most 50 | 4.8575 | mV | fast_hot | 1.9185 | 4.8575 | met on the schematic |
+| clock cycles from reset release to ready | at most 80 | 74 |  | tt | 74 | 74 | met on the schematic |
+| supply current from vdda in operation | at most 0.7 | 0.37889 | mA | tt | 0.37889 | 0.37889 | met on the schematic |
 | OTA open-loop DC gain | at least 75 | 116.62 | dB | fast_hot | 116.62 | 122.12 | met on the schematic |
 | phase margin of the hold-phase loop | at least 55 | 70.032 | deg | fast_hot | 70.032 | 77.377 | met on the schematic |
 | phase margin of the common-mode feedback loop | at least 55 | 92.996 | deg | fast_hot | 92.996 | 93.385 | met on the schematic |
@@ -67,9 +71,6 @@ The step response below is the tt run of the step bench in the same CI run.
 | smaller of the two end-point offsets of the DAC, referred to the OTA input | at least 15 | 19.87 | mV | slow_cold | 19.87 | 28.024 | met on the schematic |
 | output noise, differential rms, estimated from OTA .noise plus kT/C | at most 150 | 140.19 | uV | fast_hot temp=125 | 134.05 | 140.19 | met on the schematic |
 | dynamic range from the model | at least 80 |  | dB |  |  |  | not measured (stretch) |
-| output common-mode error 20 us after a supply ramp from zero | at least -50, at most 50 | -7.45 | mV | fast_hot | -7.45 | -2.3695 | met on the schematic |
-| clock cycles from reset release to ready | at most 80 | 74 |  | tt | 74 | 74 | met on the schematic |
-| supply current from vdda in operation | at most 0.7 | 0.38585 | mA | tt | 0.38585 | 0.38585 | met on the schematic |
 | corner frequency of the real-number model against the transistors | at least -2, at most 2 |  | % |  |  |  | not measured |
 | failures of the calibration logic's benches | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack of the routed logic | at least 0 |  | ns |  |  |  | not measured |
@@ -81,16 +82,18 @@ The step response below is the tt run of the step bench in the same CI run.
 | largest on-resistance of the signal switches over 0.75 to 2.6 V | at most 2000 | 1225.6 | ohm | slow_cold | 852.8 | 1225.6 | met on the schematic |
 | largest on-resistance of the top-plate switches | at most 10000 | 7654.7 | ohm | slow_cold | 5405 | 7654.7 | met on the schematic |
 | largest on-resistance of the calibration switches | at most 1000 | 666.56 | ohm | slow_cold | 587.45 | 666.56 | met on the schematic |
-| slowest edge of the level shifter | at most 10 | 2.9256 | ns | slow_cold | 2.3045 | 2.9256 | met on the schematic |
-| level-shifter current once settled | at most 0.1 | 0.031439 | uA | fast_hot | 4.6277e-06 | 0.031439 | met on the schematic |
-| smallest gap between any phase-1 and any phase-2 signal | at least 5 | 7.352 | ns | slow_cold | 7.352 | 8.231 | met on the schematic |
-| how long before p1 and p2 their advanced phases turn off | at least 3 | 6.282 | ns | slow_cold | 6.282 | 7.021 | met on the schematic |
+| slowest edge of the level shifter | at most 10 | 8.452 | ns | slow_cold | 6.8638 | 8.452 | met on the schematic |
+| level-shifter current once settled | at most 0.1 | 0.017367 | uA | fast_hot | 2.3403e-06 | 0.017367 | met on the schematic |
+| smallest gap between any phase-1 and any phase-2 signal | at least 5 | 7.748 | ns | tt | 7.748 | 8.533 | met on the schematic |
+| how long before p1 and p2 their advanced phases turn off | at least 3 | 7.249 | ns | slow_cold | 7.249 | 8.133 | met on the schematic |
 | 1 if a gated phase moves during calibration or pulses at a cal edge | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| phase period | at least 999, at most 1001 | 999.99 | ns | fast_hot | 999.99 | 1000 | met on the schematic |
+| phase period | at least 999, at most 1001 | 1000.1 | ns | slow_cold | 1000 | 1000.1 | met on the schematic |
 | comparator reads +1 mV as 1 | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | comparator reads -1 mV as 0 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| time for the comparator to resolve 1 mV | at most 100 | 23.263 | ns | slow_cold | 19.703 | 23.263 | met on the schematic |
+| time for the comparator to resolve 1 mV | at most 100 | 47.176 | ns | slow_cold | 34.235 | 47.176 | met on the schematic |
 | reference current that the bench's PMOS mirror delivers into iref, within 2 % of 10 uA | at least 9.8, at most 10.2 | 10.029 | uA | fast_hot | 9.9946 | 10.029 | met on the schematic |
+| Newton iterations a simulated cycle of the calibration deck, which sets the time of a sign-off | at most 2000 | 2502.3 |  | slow_cold | 2460.5 | 2502.3 | missed on the schematic |
+| the same in the 20 mismatch samples at typical | at most 2000 | 2493.5 |  | tt sample 1 | 2444.3 | 2493.5 | missed on the schematic |
 
 
 ## Use
@@ -101,12 +104,12 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGN
 everything that failed is on the pending list, `signoff/pending`.
 
 Run the whole filter at the typical corner (calibration, then a 1 V differential step), which also draws
-the step response into `doc/step_response.png`. It takes about 20 to 30 CPU minutes, since the whole
-circuit needs some 2,800 Newton iterations a cycle (`doc/simulation_cost.rst`):
+the step response into `doc/step_response.png`. It takes about 8 to 15 CPU minutes for 187 clock
+cycles, since the whole circuit needs some 2,500 Newton iterations a cycle (`doc/simulation_cost.rst`):
 
     make sim
 
-Run the tests of the measurement code:
+Run the tests of the measurement code and of the whole-circuit decks' clock coverage:
 
     make test
 
@@ -121,6 +124,7 @@ Run the tests of the measurement code:
 | `rtl/lausc_cal.sv` | calibration logic; `lausc_cal_cosim.sv` wraps it for ngspice's `d_cosim` |
 | `tb/` | plain ngspice benches, one a figure group; `harness.spice` holds the whole-circuit sources and loads, and `clock.spice` (typed out by `tools/clock_pwl.py`) its clock |
 | `lausc/` | measurement code used by the benches (THD, time constant, offset, trim) |
+| `tests/` | tests of the measurement code on records with known answers, and of each whole-circuit deck against the bench clock |
 | `gmid/` | gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, made by `make gmid` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes and the datasheet's plots |
