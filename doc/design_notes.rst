@@ -47,6 +47,49 @@ DAC bias settled in 35 us
    The 20 pF of DAC gate area charged slowly from a 16-unit diode. A 128-unit diode at 3 uA settles
    ``vbdac`` about 2 us after a 10 us supply ramp.
 
+The DAC step rose with temperature
+   With its unit current a fixed share of ``iref``, the step 2 Iu/gm1 followed 1/gm1, and the ``trim``
+   deck at tt gave 0.155, 0.182 and 0.227 mV at -40, 27 and 125 C. A code found at one temperature
+   then left up to 2.3 mV at the filter input at the other end (second review, case 1). ``vbdac`` now
+   comes from a copy of the input pair on its own 40 uA tail, at the pair's density and with its gates
+   30 mV apart (2.5 uA through a 12 kOhm rppd). Its current difference, gm1 times 30 mV, feeds the
+   336-unit diode, so the step is a ratio of matched parts and an rppd drop. The same deck now gives
+   0.169, 0.171 and 0.175 mV at -40, 27 and 125 C (signoff sim, 2026-12-26), and what is left follows the
+   rppd's 170 ppm/K.
+
+The DC benches fell back to a transient operating point
+   With the replica, ``op`` from scratch failed now and then at slow_cold and in mismatch samples (2 of
+   20 ``trim_search`` runs at tt, signoff sim, 2026-12-26). ngspice then ran its transient op, which
+   returned ``vbdac`` 42 mV below its level with the fold nodes 30 mV off, and the figures read from it
+   looked plausible. The DC benches now set ``.nodeset v(vbdac)=0.9`` and allow 1,000 iterations to an
+   operating point, and each bench's log is checked by ``python3 -m lausc converged``, which fails a run
+   whose log shows a transient op. All 20 samples then converged. The check then caught the ``trim``
+   bench's DC sweeps in 2 of 20 samples at slow_cold, whose first point ngspice solves from scratch;
+   500 iterations a DC point (``itl2``) let them converge (signoff sim, 2026-12-26).
+
+``vbdac`` took 20 us to settle with a small replica
+   The first replica had two fingers a side and fed an 84-unit diode, about 2 uA against some 50 pF of
+   unit gates. From power-up it left ``vbdac`` 72 mV below its level at 10 us at fast_hot, where reset
+   is released, and 4.7 mV at 20 us, when the early bits are decided. Eight fingers a side and a 336-unit
+   diode bring it within 1.5 mV at 10 us (transient from zero on the ``trim`` circuit, 2026-12-26), for
+   41 uA more supply current.
+
+Core devices above their rating at power-up
+   With the folding sinks off at power-up, the fold nodes sat high and the DAC cascodes carried no
+   current until ``vbdac`` rose, so the tails floated, and the units' forming channels pushed them to
+   1.66 V on bit 7 and 2.27 V on the rounding unit's drain (power-up transients of the ``cm_loop``
+   circuit, review of the DAC redesign, case 1). A 0.36 uA bleed on each sink node now keeps its
+   cascode conducting, and the rounding unit's gate is switched between ``vbdac`` and vss instead of
+   its drain, which also removed its dump device. The ``startup`` bench now prints the highest
+   core-device node over its ramp, 0.45 to 0.58 V (signoff sim, 2026-12-26).
+
+Common-mode step error of 22 mV after the bleed
+   The bleeds and the larger unit current at slow_cold took about 1.5 uA more from each fold node than
+   the DAC of before, and ``cm_step_error`` rose to 22.2 mV at slow_cold (16.9 mV with the bleed cut
+   from 1 to 0.36 uA) against 20 mV. The sink replica now runs at 1.047 uA/um, so the sinks carry the
+   fold node's 35 uA less the DAC's share, and the error is 12.1, 6.9 and 2.6 mV at slow_cold, tt and
+   fast_hot (signoff sim, 2026-12-26).
+
 Calibration logic and co-simulation
 -----------------------------------
 

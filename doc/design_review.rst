@@ -86,12 +86,13 @@ Second review
      - The code is found once, at the temperature of reset release. The step rises with absolute
        temperature, so a 5 mV offset trimmed at 27 C leaves about 1.6 mV at the OTA input at 125 C.
      - serious
-     - Not fixed yet. The DAC unit current must track the input pair's transconductance over temperature,
-       and a bench must apply a code found at one temperature at both extremes. The case holds on
-       transistors: the ``trim`` deck at tt run by ngspice at -40, 27 and 125 C (2026-12-25) gives steps of
-       0.155, 0.182 and 0.227 mV, so the code that cancels 5 mV at 27 C leaves +0.80 mV at -40 C and
-       -1.15 mV at 125 C at the OTA input, 2.3 mV at the output, with the OTA's own offset held fixed.
-     - Nothing yet; it stands in ``signoff/pending``.
+     - The DAC unit current is now the current difference of a copy of the input pair whose gates sit
+       30 mV apart, so the step is a ratio of matched parts. The case held on transistors before the
+       fix (steps of 0.155, 0.182 and 0.227 mV at -40, 27 and 125 C from the ``trim`` deck at tt), and the
+       same deck now gives 0.169, 0.171 and 0.175 mV (signoff sim, 2026-12-26). The ``trim_search``
+       bench finds the code at 27 C as the logic does and applies it at -40 and 125 C in 20 mismatch
+       samples at tt; the worst residual at the filter input was 0.365 mV (signoff sim, 2026-12-26).
+     - ``trim_temperature_drift`` row (project's own), at most 1 mV.
    * - 2
      - With code bit 1 steering to ``foldp``, a ninth unit into ``foldp`` moves the search the wrong way,
        so the residual lies between half and one and a half steps.
@@ -105,12 +106,12 @@ Second review
      - A unit mismatch of 1.5 % allows a 3-sigma step of 0.41 mV at the MSB transition at 125 C, above
        the 0.3 mV limit, and the ``trim`` bench runs without mismatch.
      - serious
-     - The ``trim`` bench now runs 20 mismatch samples at ``fast_hot``. The DAC's units match to 1.3 %
-       and its nominal step there is 0.223 mV, not 0.24 mV, so the largest step over all codes was 0.227
-       to 0.291 mV in the 20 samples (mean 0.246, standard deviation 0.016, mean plus three deviations
-       0.294 mV; signoff sim, 2026-12-25). The limit holds, with little margin; tighter matching or
-       thermometer-coded top bits stay open for the DAC's redesign against case 1.
-     - ``trim_step_hot_mismatch`` row (project's own).
+     - The ``trim`` bench runs 20 mismatch samples at ``fast_hot``. The units have 1.6 times the area of
+       the first ones (0.5 by 64 um), and with the tracked step the largest step over all codes was
+       0.154 to 0.194 mV in the 20 samples, and the step at the MSB transition 0.210 mV at mean plus
+       three deviations (signoff sim, 2026-12-26).
+     - ``trim_step_mismatch`` and ``trim_msb_step_mismatch`` rows (project's own), at ``slow_cold`` and
+       ``fast_hot``.
 
 Review of the simulation-cost change
 ------------------------------------
@@ -154,7 +155,8 @@ whether the registered decision shifts the search by a cycle (it does not).
        (``calh``) and 65 fF (``calhb``).
      - minor
      - The bench now has a bare shifter with the cal loads: 8.45 ns at ``slow_cold`` against the 10 ns row
-       (signoff sim, 2026-12-26).
+       (signoff sim, 2026-12-26). Since the DAC takes ``cal`` at vddd levels, ``calhb`` drives nothing and
+       the case gives 5.40 ns (signoff sim, 2026-12-26).
      - ``levelup_delay``.
    * - 4
      - The comparator holds its decision only while strobe is high, but ``tb/cal_cosim_smoke.spice``
@@ -183,3 +185,110 @@ whether the registered decision shifts the search by a cycle (it does not).
      - minor
      - Both are updated.
      - None needed.
+
+Fourth review
+-------------
+
+The circuit as built was reviewed by reading the specification, the plan, the netlists, the logic and
+the bench harness, and by hand calculation. The clock generator's gating by ``cal``, the level shifters
+at ``ss``, 3.0 V, -40 C from a 1.08 V logic supply, the order of hold, clear and strobe, and the
+charge-injection budget were found sound. Both faults it found are in the trim DAC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ``ff``, 3.6 V, 125 C the binary MSB transition (128 units against 127) has a step sigma of
+       about 0.21 LSB with 1.3 % units, a 3-sigma step near 0.36 mV against 0.3 mV. The row on the
+       largest step over all codes reads a maximum, which the mean plus three deviations of 20 samples
+       does not bound.
+     - serious
+     - The step tracks gm1 (case 2), which brings it to 0.159 mV at ``fast_hot``, and the units have 1.6
+       times the area. In 20 samples at ``fast_hot`` the MSB step was 0.210 mV at mean plus three
+       deviations (signoff sim, 2026-12-26).
+     - ``trim_msb_step_mismatch`` (3-sigma of 20 samples at ``fast_hot`` and ``slow_cold``) beside
+       ``trim_step_mismatch``.
+   * - 2
+     - Reset released at -40 C, then the die warms to 125 C. With steps of 0.155, 0.182 and 0.227 mV at
+       -40, 27 and 125 C, a die with 2.5 mV at the OTA input is trimmed by 16 steps worth 3.6 mV when
+       hot, 2.3 mV at the filter input. Calibrated at 27 C it still leaves about 1.2 mV, and every row
+       calibrates and measures at one temperature.
+     - serious
+     - The unit current comes from the replica pair with its gates 30 mV apart, so that Iu/gm1 is a
+       ratio of matched parts.
+     - ``trim_temperature_drift``: the ``trim_search`` bench, 20 samples at tt, worst residual at the
+       filter input 0.365 mV (signoff sim, 2026-12-26).
+
+Review of the trim DAC redesign
+-------------------------------
+
+The DAC that steers on core devices behind 3.3 V cascodes, with its unit current from the replica
+pair, was reviewed before it landed, by reading the netlists, benches and logic, by hand calculation,
+and by block benches and copies of them on the schematic netlists (``trim``, ``trim_search``,
+``noise``, ``cm_loop`` and power-up transients of the ``cm_loop`` circuit from zero with a supply step
+and a 10 us ramp, signoff sim and ngspice, 2026-12-26). No whole-circuit bench was run for the review.
+It worked the headroom of the units, core switches and cascodes at ``ss``, 3.0 V, -40 C with a 1.08 V
+logic supply (unit 7 keeps 62 to 85 mV above its saturation voltage), the off leakage at ``ff``, 3.6 V,
+125 C (at most 45 fA against a 16.8 nA unit), the settling of ``vbdac`` after power-up, the noise at
+codes 0 and 255 (142.7 uV against 150 uV), the search against ``rtl/lausc_cal.sv``, and the kick of the
+code and cal edges, and found them sound. It did not check the open-loop read as a transient, vddd
+bounce through the core gates, or an NQS model of the charge push in case 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At power-up the folding sinks start off, the fold nodes sit high, and the DAC cascodes carry no
+       current until ``vbdac`` rises, so ``sinkp`` rose to 1.13 V and the tails floated. As the units'
+       channels formed they pushed the tails up: 1.66 V on bit 7's tail in reset at ``fast_hot`` and
+       2.27 V on the rounding unit's drain with cal low at ``slow_cold``, against the 1.32 V that the
+       core devices may see.
+     - serious
+     - A bleed of about 0.36 uA from the sink bias on ``sinkp`` and ``sinkn`` keeps each cascode
+       conducting, and the rounding unit's gate is switched instead of its drain, so it has no
+       floating node. The same power-up transients with a 1 us ramp now keep every core-device
+       node at or below 0.65 V (ngspice, 2026-12-26), and the ``startup`` bench's 10 us ramp at or
+       below 0.58 V. The decks' 1 ns supply step still
+       lifts bit 5's tail to 1.54 V at ``fast_hot`` for a moment, so vdda must ramp in 1 us or more.
+     - ``dac_core_stress`` row on the ``startup`` bench: 0.45 to 0.58 V over the 10 us ramp at the
+       three corners (signoff sim, 2026-12-26).
+   * - 2
+     - The mismatch rows on the step held ``fast_hot`` alone, where the step had been largest. With the
+       tracked unit current and the rppd corner it is now largest at ``slow_cold``, where 20 samples
+       give a largest step of 0.218 mV and an MSB step of 0.236 mV at 3 sigma, which no row held.
+     - moderate
+     - Both rows run at ``slow_cold`` and ``fast_hot``.
+     - ``trim_step_mismatch`` and ``trim_msb_step_mismatch``.
+   * - 3
+     - The drift row allowed the whole 1 mV of the offset row, while the budget leaves 0.6 mV to the trim
+       residual at the filter input. Tracking gm1 does not cancel the OTA's own offset drift, which
+       dominates (sigma 0.143 mV at the filter input at 125 C), so the 20 samples do not bound the
+       dies: drift, rounding and the comparator add to 0.69 to 0.72 mV at 3 sigma, 0.54 mV in RSS.
+     - moderate
+     - Rows at 0.6 mV on every sample and at 1 mV on the mean plus and minus three sigma, beside the
+       1 mV row on every sample. The 20 samples give 0.367 mV at worst and 0.610 mV at 3 sigma
+       (signoff sim, 2026-12-26).
+     - ``trim_temperature_drift``, ``trim_temperature_drift_budget`` and
+       ``trim_temperature_drift_3sigma``.
+   * - 4
+     - The plan's row for the DAC still says that the steering gates swing at vdda levels and that the
+       code-bit shifters stay, the fix of the third review's case 12, which the change reverses
+       without a record.
+     - minor
+     - The third review's case held for 3.3 V steering devices. Core devices at vddd need 0.74 to
+       0.76 V of Vgs at ``ss``, 3.0 V, -40 C, which leaves bit 7's tail at 0.318 to 0.340 V against the
+       0.256 V that the unit needs. The plan is not the project's to edit, so its row stands in
+       ``signoff/pending``.
+     - ``trim`` at ``slow_cold``.

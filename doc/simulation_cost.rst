@@ -16,21 +16,24 @@ Transistors
 
 The lean clock generator, the bare level shifters fed by both logic polarities, the comparator without
 an output latch, and phase 1 running through calibration (which removed the four parking switches) took
-the whole circuit from 345 to 255 MOS:
+the whole circuit from 345 to 255 MOS (commit 7f77e18). The trim DAC's redesign then steered its units
+with core devices driven straight from the logic, which removed the eight code-bit shifters, and added
+the replica pair that sets its unit current, the bleeds of its cascodes and the switches of its
+rounding unit's gate, for 234 MOS:
 
-=====================  ======  ===
-Block                  Before  Now
-=====================  ======  ===
-Level shifters (13)    98      64
-Clock generator        82      44
-Switches               46      38
-Comparator             27      17
-DAC                    27      27
-Bias                   25      25
-CMFB                   24      24
-OTA                    16      16
-Total                  345     255
-=====================  ======  ===
+=====================  ============  ============  ===
+Block                  f93a701       cebf973       Now
+=====================  ============  ============  ===
+Level shifters         98 (13)       64 (13)       32 (5)
+Clock generator        82            44            44
+Switches               46            38            38
+Comparator             27            17            17
+DAC                    27            27            31
+Bias                   25            25            32
+CMFB                   24            24            24
+OTA                    16            16            16
+Total                  345           255           234
+=====================  ============  ============  ===
 
 Newton iterations a cycle now
 -----------------------------

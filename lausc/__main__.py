@@ -8,6 +8,7 @@ Each command reads $SIGNOFF_DIR/<command>.txt unless a file is given:
   trim    wrdata of the OTA input offset in volts on a scale of codes: code, volts
   newton  the ngspice log with the 'Transient iterations' and 'Total analysis
           time' lines of rusage
+  converged  the ngspice log of a bench whose figures come from operating points
 
 Either wrdata layout is read (see read_wrdata). Samples are taken once a
 clock period from --first on.
@@ -81,7 +82,7 @@ def run_trim(arguments):
     print(f"range_mv = {reach:.3f}")
 
 
-def run_newton(arguments):
+def read_log(arguments):
     path = Path(arguments.file) if arguments.file else None
     if path is None:
         folder = os.environ.get("SIGNOFF_DIR")
@@ -89,15 +90,31 @@ def run_newton(arguments):
             raise ValueError("give a log, or set SIGNOFF_DIR to the folder that holds run.log")
         path = Path(folder) / "run.log"
     try:
-        text = path.read_text(errors="replace")
+        return path, path.read_text(errors="replace")
     except OSError as error:
         raise ValueError(f"{path}: cannot read the log ({error.strerror})") from None
+
+
+def run_newton(arguments):
+    path, text = read_log(arguments)
     cycles = simulated_cycles(arguments.time, arguments.period)
     per_cycle = newton_per_cycle(text, arguments.time, arguments.period)
     seconds = analysis_seconds(text)
     print(f"newton_per_cycle = {per_cycle:.1f}")
     # ngspice's analysis time, which depends on the machine and its load: a record, held to no row
     print(f"analysis_s_per_cycle = {seconds / cycles:.3f}")
+
+
+def run_converged(arguments):
+    path, text = read_log(arguments)
+    analyses = text.count("Doing analysis at TEMP")
+    if analyses == 0:
+        raise ValueError(f"{path}: the log shows no analysis")
+    # A failed operating point becomes a transient one, which leaves slow bias nodes unsettled
+    fallbacks = text.count("Transient op started")
+    if fallbacks:
+        raise ValueError(f"{path}: {fallbacks} operating points fell back to a transient op")
+    print(f"lausc converged: {analyses} analyses, no operating point fell back to a transient op")
 
 
 def parser():
@@ -127,6 +144,10 @@ def parser():
     newton.add_argument("--time", type=float, required=True, help="simulated time of the transient, s")
     newton.add_argument("--period", type=float, default=1.0 / CLOCK_HZ, help="clock period, s")
     newton.set_defaults(run=run_newton)
+
+    converged = commands.add_parser("converged", help="fail if an operating point fell back to a transient op")
+    converged.add_argument("file", nargs="?", help="ngspice log (default $SIGNOFF_DIR/run.log)")
+    converged.set_defaults(run=run_converged)
 
     trim = commands.add_parser("trim", help="largest step and range of the trim DAC")
     trim.add_argument("file", nargs="?", help="record (default $SIGNOFF_DIR/trim.txt)")

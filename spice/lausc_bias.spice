@@ -41,8 +41,9 @@ xncasb vbnc vbnc vss vss sg13_hv_nmos w=2u l=7.5u ng=1 as=0.68p ad=0.68p ps=4.68
 * PMOS mirror, 10 uA to the sink replica
 xpsn c2 vbp vdda vdda sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xpsnc vbn vbpc c2 vdda sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-* sink replica with its cascode, gate taken above the cascode; 1.07 uA/um like the sinks
-xnsr c4 vbn vss vss sg13_hv_nmos w=9.4u l=4u ng=1 as=3.196p ad=3.196p ps=19.48u pd=19.48u
+* sink replica with its cascode, gate taken above the cascode
+* 1.047 uA/um sets the sinks to 31.4 uA, the 35 uA of a fold node less the DAC's share and its bleed.
+xnsr c4 vbn vss vss sg13_hv_nmos w=9.55u l=4u ng=1 as=3.247p ad=3.247p ps=19.78u pd=19.78u
 xnsrc vbn vbnc c4 vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * PMOS mirror, 10 uA to the vref1 replica
@@ -51,11 +52,27 @@ xprefc vref1 vbpc c5 vdda sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u
 * one 3u finger of the 12-finger second-stage NMOS, widened 15 % for the lower Vds of a diode
 xnref1 vref1 vref1 vss vss sg13_hv_nmos w=3.45u l=1u ng=1 as=1.173p ad=1.173p ps=7.58u pd=7.58u
 
-* PMOS mirror, 3 uA to the DAC unit diode
-xpdac c6 vbp vdda vdda sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xpdacc vbdac vbpc c6 vdda sg13_hv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* 128 DAC units in parallel; the large current charges the DAC gates within a few us
-xndac vbdac vbdac vss vss sg13_hv_nmos w=51.2u l=50u ng=128 as=9.848p ad=9.728p ps=101.2u pd=99.84u
+* gm1 replica for the DAC unit current
+* A copy of the input pair at its density, with the body on the tail and the gates 30 mV apart. The
+* current difference is gm1 times 30 mV, so the DAC step 2 Iu/gm1 is a ratio of matched parts and an
+* rppd drop, and holds over temperature.
+xprt c6 vbp vdda vdda sg13_hv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+xprtc rtail vbpc c6 vdda sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+xrepa vbdac ga rtail rtail sg13_hv_pmos w=96u l=1u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u
+xrepb nb gb rtail rtail sg13_hv_pmos w=96u l=1u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u
+
+* gate offset, 2.5 uA through 12 kOhm
+xpdv c7 vbp vdda vdda sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xpdvc gb vbpc c7 vdda sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xrdv gb ga vss rppd w=1u l=44u
+xnga ga ga vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* subtract: the unit diode takes the difference
+* 336 units carry 7.8 uA, so that vbdac settles within 1 % of its current some 10 us after power-up
+* against the 340 units of gate it drives.
+xnb nb nb vss vss sg13_hv_nmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xnbc vbdac nb vss vss sg13_hv_nmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xndac vbdac vbdac vss vss sg13_hv_nmos w=168u l=64u ng=336 as=32.07p ad=31.92p ps=297.3u pd=295.7u
 
 * vcm divider, about 10 uA
 xrtop1 vdda r1 vss rppd w=0.5u l=158u

@@ -5,27 +5,21 @@
 + code0 code1 code2 code3 code4 code5 code6 code7
 + code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 code_n7 comp vdda vddd vss
 
-* raise the clock and the logic outputs to vdda; the logic gives both polarities
+* raise the clock and the switch controls to vdda; the logic gives both polarities
 Xlu_clk clk clkh vddd vdda vss lausc_levelup_clk
 Xlu_cal cal cal_n calh calhb vdda vss lausc_levelup_bare
 Xlu_clear clear clear_n clearh clearhb vdda vss lausc_levelup
 Xlu_hold hold hold_n holdh holdhb vdda vss lausc_levelup
 Xlu_strobe strobe strobe_n strobeh strobehb vdda vss lausc_levelup_bare
-Xlu_d0 code0 code_n0 d0 d0b vdda vss lausc_levelup_bare
-Xlu_d1 code1 code_n1 d1 d1b vdda vss lausc_levelup_bare
-Xlu_d2 code2 code_n2 d2 d2b vdda vss lausc_levelup_bare
-Xlu_d3 code3 code_n3 d3 d3b vdda vss lausc_levelup_bare
-Xlu_d4 code4 code_n4 d4 d4b vdda vss lausc_levelup_bare
-Xlu_d5 code5 code_n5 d5 d5b vdda vss lausc_levelup_bare
-Xlu_d6 code6 code_n6 d6 d6b vdda vss lausc_levelup_bare
-Xlu_d7 code7 code_n7 d7 d7b vdda vss lausc_levelup_bare
 
 * four-phase clock; cal stops phase 2 alone
 Xclkgen clkh calh p1 p1b p1a p1ab p2 p2b p2a p2ab c2 c2b vdda vss lausc_clkgen
 
 * bias, trim DAC, filter and calibration comparator
 Xbias iref vbp vbpc vbnc vbn vbp2 vref1 vcm vbdac vdda vss lausc_bias
-Xdac foldp foldn d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b d5 d5b d6 d6b d7 d7b calh calhb vbdac vdda vss lausc_dac
+* The DAC steers on core devices, so its code and cal lines come from the logic at vddd levels.
+Xdac foldp foldn code0 code_n0 code1 code_n1 code2 code_n2 code3 code_n3 code4 code_n4
++ code5 code_n5 code6 code_n6 code7 code_n7 cal_n vbdac vbnc vbn vddd vss lausc_dac
 Xfilter inp inn outp outn vcm foldp foldn p1 p1b p1a p1ab p2 p2b p2a p2ab c2 c2b
 + clearh clearhb holdh holdhb vbp vbpc vbnc vbn vbp2 vref1 vdda vss lausc_filter
 Xlatch outp outn strobeh comp vdda vddd vss lausc_latch
@@ -40,7 +34,6 @@ Cw_p2b p2b vss 100f
 Cw_p2a p2a vss 100f
 Cw_p2ab p2ab vss 100f
 Cw_calh calh vss 60f
-Cw_calhb calhb vss 60f
 Cw_foldp foldp vss 20f
 Cw_foldn foldn vss 20f
 .ends lausc_analog

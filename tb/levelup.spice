@@ -14,18 +14,19 @@ xdut in inb out outb vdda 0 lausc_levelup
 cout out 0 50f
 coutb outb 0 50f
 
-* the unbuffered code-bit shifter into a DAC steering gate and 20 fF of wire
+* the unbuffered strobe shifter into the comparator's strobe gates and 10 fF of wire
 xbare in inb bout boutb vdda 0 lausc_levelup_bare
-xgate 0 bout 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xgateb 0 boutb 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-cbout bout 0 20f
-cboutb boutb 0 20f
+xgate 0 bout 0 0 sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgatep1 vdda bout vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgatep2 vdda bout vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgatep3 vdda bout vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgatep4 vdda bout vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+cbout bout 0 10f
 
-* the unbuffered cal shifter into the cal lines: 60 fF of wire each, the clock generator's cal input
-* and its wire on calh, a DAC switch gate on each
+* the unbuffered cal shifter into the clock generator's cal input and 60 fF of wire on calh; calhb
+* drives nothing
 xbcal in inb calo calob vdda 0 lausc_levelup_bare
 ccalo calo 0 85f
-ccalob calob 0 65f
 
 * the clock shifter, which makes its own complement, into the clock generator's input
 xclk in cout vddd vdda 0 lausc_levelup_clk

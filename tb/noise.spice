@@ -9,10 +9,11 @@ xbias iref vbp vbpc vbnc vbn vbp2 vref1 vcm vbdac vdda 0 lausc_bias
 xota inp inn outp outn o1p o1n foldp foldn vcmc1 vcmc2 vbp vbpc vbnc vdda 0 lausc_ota
 xcmfb outp outn o1p o1n vcmc1 vcmc2 vcm vref1 vbn vbp2 c1 c1b c2 c2b vdda 0 lausc_cmfb
 
-* trim DAC at mid code (128), cal low, logic levels through 1 kOhm
-xdac foldp foldn lo hi lo hi lo hi lo hi lo hi lo hi lo hi hi lo lo hi vbdac vdda 0 lausc_dac
+* trim DAC at mid code (128), cal low, vddd levels through 1 kOhm
+xdac foldp foldn lo hi lo hi lo hi lo hi lo hi lo hi lo hi hi lo hi vbdac vbnc vbn vddd 0 lausc_dac
 vlo los 0 0
-ehi his 0 vdda 0 1
+vhi his 0 {vdd_core}
+vddd vddd 0 {vdd_core}
 rlo los lo 1k
 rhi his hi 1k
 
@@ -96,6 +97,11 @@ vunit unit 0 dc 0 ac 1
 * circuit temperature in volts
 btemp temp 0 v=temper
 rtemp temp 0 1meg
+
+* Start vbdac near its level. From zero, gmin stepping can fail on the replica subtraction that
+* feeds it, and the transient op that ngspice falls back to leaves it unsettled.
+.nodeset v(vbdac)=0.9
+.option itl1=1000
 
 .control
 op

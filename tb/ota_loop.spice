@@ -9,10 +9,11 @@ xbias iref vbp vbpc vbnc vbn vbp2 vref1 vcm vbdac vdda 0 lausc_bias
 xota inp inn outp outn o1p o1n foldp foldn vcmc1 vcmc2 vbp vbpc vbnc vdda 0 lausc_ota
 xcmfb outp outn o1p o1n vcmc1 vcmc2 vcm vref1 vbn vbp2 c1 c1b c2 c2b vdda 0 lausc_cmfb
 
-* trim DAC at mid code (128), cal low, logic levels through 1 kOhm
-xdac foldp foldn lo hi lo hi lo hi lo hi lo hi lo hi lo hi hi lo lo hi vbdac vdda 0 lausc_dac
+* trim DAC at mid code (128), cal low, vddd levels through 1 kOhm
+xdac foldp foldn lo hi lo hi lo hi lo hi lo hi lo hi lo hi hi lo hi vbdac vbnc vbn vddd 0 lausc_dac
 vlo los 0 0
-ehi his 0 vdda 0 1
+vhi his 0 {vdd_core}
+vddd vddd 0 {vdd_core}
 rlo los lo 1k
 rhi his hi 1k
 
@@ -88,6 +89,11 @@ vinjp inp vgp dc 0 ac 0.5
 vinjn inn vgn dc 0 ac -0.5
 iinjp 0 vgp dc 0 ac 0
 iinjn 0 vgn dc 0 ac 0
+
+* Start vbdac near its level. From zero, gmin stepping can fail on the replica subtraction that
+* feeds it, and the transient op that ngspice falls back to leaves it unsettled.
+.nodeset v(vbdac)=0.9
+.option itl1=1000
 
 .control
 save v(vgp) v(vgn) i(vinjp) i(vinjn) v(outp) v(outn) v(vcmc1) v(vcmc2) v(o1p) v(o1n)

@@ -2,14 +2,14 @@ lausc offset trim DAC
 
 * supplies
 vdda vdda 0 {vdd}
-vdump vdump 0 {vdd}
+vddd vddd 0 {vdd_core}
 iref vdda iref 10u
 
 * blocks
 xbias iref vbp vbpc vbnc vbn vbp2 vref1 vcm vbdac vdda 0 lausc_bias
 xota inp inn outp outn o1p o1n foldp foldn vcmc1 vcmc2 vbp vbpc vbnc vdda 0 lausc_ota
 xcmfb outp outn o1p o1n vcmc1 vcmc2 vcm vref1 vbn vbp2 c1 c1b c2 c2b vdda 0 lausc_cmfb
-xdac foldp foldn d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b d5 d5b d6 d6b d7 d7b cal calb vbdac vdump 0 lausc_dac
+xdac foldp foldn d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b d5 d5b d6 d6b d7 d7b calb vbdac vbnc vbn vddd 0 lausc_dac
 
 * CMFB frozen in c1
 vc1 c1s 0 {vdd}
@@ -34,39 +34,41 @@ rfbn outn inp 1k
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* code and cal inputs at vdda levels through 1 kOhm. The code is a swept voltage (vcode), so two
+* code and cal inputs at vddd levels through 1 kOhm. The code is a swept voltage (vcode), so two
 * DC sweeps walk through all 256 codes, each step starting from the last solution.
 vcode code 0 0
 vcal kcal 0 0
-.subckt bit code d db vdda weight=1
-bhi dh 0 v = (floor((v(code)+0.5)/{weight}) - 2*floor((v(code)+0.5)/(2*{weight})))*v(vdda)
-blo dl 0 v = v(vdda) - v(dh)
+.subckt bit code d db vddd weight=1
+bhi dh 0 v = (floor((v(code)+0.5)/{weight}) - 2*floor((v(code)+0.5)/(2*{weight})))*v(vddd)
+blo dl 0 v = v(vddd) - v(dh)
 rd dh d 1k
 rdb dl db 1k
 .ends bit
-xb0 code d0 d0b vdda bit weight=1
-xb1 code d1 d1b vdda bit weight=2
-xb2 code d2 d2b vdda bit weight=4
-xb3 code d3 d3b vdda bit weight=8
-xb4 code d4 d4b vdda bit weight=16
-xb5 code d5 d5b vdda bit weight=32
-xb6 code d6 d6b vdda bit weight=64
-xb7 code d7 d7b vdda bit weight=128
-xbcal kcal cal calb vdda bit weight=1
+xb0 code d0 d0b vddd bit weight=1
+xb1 code d1 d1b vddd bit weight=2
+xb2 code d2 d2b vddd bit weight=4
+xb3 code d3 d3b vddd bit weight=8
+xb4 code d4 d4b vddd bit weight=16
+xb5 code d5 d5b vddd bit weight=32
+xb6 code d6 d6b vddd bit weight=64
+xb7 code d7 d7b vddd bit weight=128
+xbcal kcal cal calb vddd bit weight=1
+
+* Start vbdac near its level. From zero, gmin stepping can fail on the replica subtraction that
+* feeds it, and the transient op that ngspice falls back to leaves it unsettled.
+.nodeset v(vbdac)=0.9
 
 .control
-save v(outp) v(outn) i(vdump)
+save v(outp) v(outn)
 
 * Tighten the tolerances, because one step is 0.2 mV against outputs near 1.8 V.
-option reltol=1e-6 vntol=1e-10
+option reltol=1e-6 vntol=1e-10 itl1=1000 itl2=500
 
 * rounding unit at code 128, cal asserted
 alter vcode dc = 128
 alter vcal dc = 1
 op
 let shifted = (v(outp)-v(outn))*1e3
-let idac = -i(vdump)*1e6
-echo "op dac supply with cal asserted $&idac uA"
 alter vcal dc = 0
 
 * offset at every code, in two sweeps that start at code 128, where the OTA is balanced: a DC sweep
@@ -86,9 +88,11 @@ let o127 = dc1.down[1]
 let o128 = up[0]
 let o255 = up[127]
 let range_mv = min(o255 - o128, o128 - o0)
+let msb_step_mv = o128 - o127
 let cal_shift_steps = (op1.shifted - o128)/((o255 - o0)/255)
 echo "step_mv = $&step_mv"
 echo "step_min_mv = $&step_min_mv"
+echo "msb_step_mv = $&msb_step_mv"
 echo "range_mv = $&range_mv"
 echo "offset_code0_mv = $&o0"
 echo "offset_code127_mv = $&o127"

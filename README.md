@@ -8,7 +8,10 @@ four-phase non-overlapping clock with advanced phases. At reset release the filt
 its own OTA with a signed 8-bit current DAC, found by a binary search that a StrongARM latch steers,
 and then raises `ready`. During calibration phase 1 and the CMFB's phases run on, and `cal` stops
 phase 2 alone. The logic drives every control line in both polarities, so the shifters that raise
-them to vdda need no inverter on the core supply.
+them to vdda need no inverter on the core supply. The DAC steers its units with core devices behind
+3.3 V cascodes, so its code and cal lines come straight from the logic at vddd levels. Its unit
+current is the current difference of a copy of the OTA's input pair whose gates sit 30 mV apart, so
+the trim step is a ratio of matched parts and holds when the temperature moves after calibration.
 
 ```
  inp ─1k─┐                 lausc_filter
@@ -18,9 +21,9 @@ them to vdda need no inverter on the core supply.
             │ lausc_tgate  │   └──┴─ lausc_cmfb          │        ▼
             └──────────────┼─────────────────────────────┘   lausc_latch ─► comp
    iref ──► lausc_bias ────┤ bias, vcm                              │
-                   lausc_dac (fold nodes)                           ▼
-                           ▲ code[7:0], cal, clear, hold, strobe ◄── lausc_cal (logic, vddd)
-                           └── lausc_levelup ◄──────────────────────┘   ──► ready
+                   lausc_dac (fold nodes) ◄── code[7:0], cal ──┐    ▼
+                                                             lausc_cal (logic, vddd) ──► ready
+              lausc_levelup ◄── cal, clear, hold, strobe ───────┘
    clk ──► lausc_levelup ──► lausc_clkgen ──► p1, p1a, p2, p2a, c2 and complements
 ```
 
@@ -34,8 +37,8 @@ them to vdda need no inverter on the core supply.
 | `rst_n` | in | vddd | reset, low active; its release starts the calibration |
 | `ready` | out | vddd | high once the calibration is done, 74 cycles after reset release |
 | `iref` | in | vdda | 10 uA reference current into the block; the pin sits at 1.853 V (tt), 2.031 V (slow_cold) and 1.627 V (fast_hot), so a PMOS mirror on vdda feeds it (calibration bench, signoff sim, 2026-12-25) |
-| `vdda`, `vss` | supply | | 3.3 V analog supply (3.0 to 3.6 V) and ground |
-| `vddd` | supply | | 1.2 V core supply of the calibration logic (1.08 to 1.32 V) |
+| `vdda`, `vss` | supply | | 3.3 V analog supply (3.0 to 3.6 V) and ground; vdda must ramp from zero in 1 us or more, because a faster edge lifts the DAC's core-device tails above 1.32 V for a moment |
+| `vddd` | supply | | 1.2 V core supply of the calibration logic and the DAC's steering switches (1.08 to 1.32 V) |
 
 ## Results
 
@@ -109,7 +112,8 @@ cycles, since the whole circuit needs some 2,500 Newton iterations a cycle (`doc
 
     make sim
 
-Run the tests of the measurement code and of the whole-circuit decks' clock coverage:
+Run the tests of the measurement code, of the trim search's driver, and of the whole-circuit decks'
+clock coverage:
 
     make test
 
@@ -124,6 +128,7 @@ Run the tests of the measurement code and of the whole-circuit decks' clock cove
 | `rtl/lausc_cal.sv` | calibration logic; `lausc_cal_cosim.sv` wraps it for ngspice's `d_cosim` |
 | `tb/` | plain ngspice benches, one a figure group; `harness.spice` holds the whole-circuit sources and loads, and `clock.spice` (typed out by `tools/clock_pwl.py`) its clock |
 | `lausc/` | measurement code used by the benches (THD, time constant, offset, trim) |
+| `tools/` | generators of the typed-out netlists and the bench clock, the co-simulation build, the plot, and `trim_search.py`, the command bench that finds the trim code at 27 C and applies it at -40 and 125 C |
 | `tests/` | tests of the measurement code on records with known answers, and of each whole-circuit deck against the bench clock |
 | `gmid/` | gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, made by `make gmid` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
