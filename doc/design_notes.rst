@@ -65,7 +65,12 @@ The DC benches fell back to a transient operating point
    operating point, and each bench's log is checked by ``python3 -m lausc converged``, which fails a run
    whose log shows a transient op. All 20 samples then converged. The check then caught the ``trim``
    bench's DC sweeps in 2 of 20 samples at slow_cold, whose first point ngspice solves from scratch;
-   500 iterations a DC point (``itl2``) let them converge (signoff sim, 2026-12-26).
+   500 iterations a DC point (``itl2``) let them converge (signoff sim, 2026-12-26). The ``.ci/run`` of
+   8bfb22b then failed on one ``trim_search`` sample whose sixth search trial fell back (the same
+   sample had converged in signoff sim), and that junk trial had moved the code by one. The bench now
+   takes the search from two code sweeps at 27 C and the drift from temperature sweeps (``dc temp``)
+   at the code and the next one, so that only six points are solved from scratch instead of sixteen.
+   The sample gives code 131 and -0.057 mV at the OTA input, within half a step.
 
 ``vbdac`` took 20 us to settle with a small replica
    The first replica had two fingers a side and fed an 84-unit diode, about 2 uA against some 50 pF of

@@ -14,6 +14,7 @@ SPEC.loader.exec_module(trim_search)
 
 GOOD = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 code = 142
+sweep_points = 52
 step_hot_mv = 0.193
 step_cold_mv = 0.185
 step_27_mv = 0.187
@@ -36,6 +37,8 @@ def test_reads_a_complete_log():
     (GOOD.replace("0.2056", "nan"), "not finite"),
     (GOOD.replace("0.2056", "0.2x"), "cannot read"),
     (GOOD.replace("code = 142", "code = 300"), "outside 0 to 255"),
+    (GOOD.replace("sweep_points = 52", "sweep_points = 40"), "hold 40 points"),
+    (GOOD.replace("sweep_points = 52\n", ""), "hold no points"),
     (GOOD + "Error: RHS \"x\" invalid\n", "ngspice reported"),
 ])
 def test_refuses_a_bad_log(log, reason):

@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "tb" / "trim_search.spice"
 FIGURES = ("code", "ota_residual_27_mv", "step_27_mv", "step_cold_mv", "step_hot_mv",
            "residual_27_mv", "residual_cold_mv", "residual_hot_mv")
+# four temperature sweeps: 27 to -40 C in 11 points and 27 to 125 C in 15, for the code and the next
+SWEEP_POINTS = 52
 LINE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
 
 
@@ -76,6 +78,12 @@ def read_figures(text):
             if not math.isfinite(value):
                 raise BenchError(f"the figure is not finite: {line.strip()}")
             figures[match.group(1)] = value
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if match and match.group(1) == "sweep_points":
+            figures["sweep_points"] = match.group(2)
+    if figures.get("sweep_points") != f"{SWEEP_POINTS}":
+        raise BenchError(f"the temperature sweeps hold {figures.get('sweep_points', 'no')} points, not {SWEEP_POINTS}")
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise BenchError(f"the log lacks {', '.join(missing)}")
