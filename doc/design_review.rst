@@ -91,7 +91,7 @@ Second review
        fix (steps of 0.155, 0.182 and 0.227 mV at -40, 27 and 125 C from the ``trim`` deck at tt), and the
        same deck now gives 0.169, 0.171 and 0.175 mV (signoff sim, 2026-12-26). The ``trim_search``
        bench finds the code at 27 C as the logic does and applies it at -40 and 125 C in 20 mismatch
-       samples at tt; the worst residual at the filter input was 0.365 mV (signoff sim, 2026-12-26).
+       samples at tt; the worst residual at the filter input was 0.367 mV (CI run of c02ed2c, 2026-12-26).
      - ``trim_temperature_drift`` row (project's own), at most 1 mV.
    * - 2
      - With code bit 1 steering to ``foldp``, a ninth unit into ``foldp`` moves the search the wrong way,
@@ -223,7 +223,7 @@ charge-injection budget were found sound. Both faults it found are in the trim D
      - The unit current comes from the replica pair with its gates 30 mV apart, so that Iu/gm1 is a
        ratio of matched parts.
      - ``trim_temperature_drift``: the ``trim_search`` bench, 20 samples at tt, worst residual at the
-       filter input 0.365 mV (signoff sim, 2026-12-26).
+       filter input 0.367 mV (CI run of c02ed2c, 2026-12-26).
 
 Review of the trim DAC redesign
 -------------------------------

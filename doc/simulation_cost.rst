@@ -38,29 +38,31 @@ Total                  345           255           234
 Newton iterations a cycle now
 -----------------------------
 
-Whole runs, start-up and the search included, from the ``.ci/run`` of commit cebf973 (2026-12-26, a clean
-clone, 8 cores). "Before" is the ``.ci/run`` of f93a701. The typical figures are the same, to the digit,
-in the ``signoff sim`` runs of each bench made before that CI run.
+Whole runs, start-up and the search included, from the ``.ci/run`` of commit c02ed2c (2026-12-26, a clean
+clone, 8 cores, nothing else running). The figures in parentheses are from the ``.ci/run`` of cebf973,
+before the DAC's redesign, with 255 MOS. Iterations a cycle and analysis seconds a cycle (the latter
+with 8 runs sharing the 8 cores):
 
 ================  ============  ==========  ==================  ==================  ==================
 Deck              Cycles a run  Runs in a   tt                  slow_cold           fast_hot
-                  (before)      sign-off    (before)            (before)            (before)
+                                sign-off
 ================  ============  ==========  ==================  ==================  ==================
-``calibration``   261.6 (270)   23          2,480.5 (2,732)     2,502.3 (2,735)     2,460.5 (2,691)
-``step``          187 (250)     3           2,496.1 (2,788)     2,514.5 (2,779)     2,478.3 (2,703)
-``thd``           390 (390)     3           2,565.2 (2,834)     2,612.7 (2,852)     2,536.3 (2,763)
-``startup``       30 (30)       3           2,258.8 (2,391)     2,224.2 (2,328)     2,303.4 (2,386)
+``calibration``   261.6         23          2,479.4 (2,480.5)   2,499.5 (2,502.3)   2,457.8 (2,460.5)
+                                            2.97 s              2.94 s              2.73 s
+``step``          187           3           2,498.3 (2,496.1)   2,527.6 (2,514.5)   2,478.2 (2,478.3)
+                                            3.07 s              3.17 s              3.03 s
+``thd``           390           3           2,564.4 (2,565.2)   2,621.0 (2,612.7)   2,540.0 (2,536.3)
+                                            2.96 s              3.01 s              2.95 s
+``startup``       30            3           2,261.6 (2,258.8)   2,239.1 (2,224.2)   2,307.9 (2,303.4)
+                                            2.59 s              2.64 s              2.61 s
 ================  ============  ==========  ==================  ==================  ==================
 
-The 20 mismatch samples of the calibration deck at tt counted 2,444.3 to 2,493.5 (2,711 to 2,755
-before).
-
-In that CI run, with 8 runs sharing the 8 cores, a cycle took 2.95 to 3.31 s of analysis in the
-calibration runs, 3.05 to 3.21 s in the step runs and 3.25 to 3.41 s in the THD runs. The 32
-whole-circuit runs took 19.49 million iterations and 24,816 s of analysis, 1.27 ms an iteration, where
-the CI run of f93a701 spent about 2.2 ms an iteration and 53,634 s on all its runs, nearly all of it
-whole-circuit. The time an iteration fell by 42 %. If it scales with the MOS count, the 26 % fewer
-MOS account for most of that; the rest is the machine and its load, which these runs cannot separate.
+The 20 mismatch samples of the calibration deck at tt counted 2,448.2 to 2,493.8 iterations a cycle
+(2,444.3 to 2,493.5 before), and a calibration cycle took 2.55 to 3.04 s of analysis over all 23 runs
+(2.95 to 3.31 s before). The redesign moved the iterations a cycle by less than 0.6 % in every deck, so
+its saving is in the time an iteration: the 32 whole-circuit runs took 19.50 million iterations and
+22,229 s of analysis, 1.14 ms an iteration, against 19.49 million, 24,816 s and 1.27 ms before, 10 %
+less for 8 % fewer MOS.
 
 Where the iterations go
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -136,6 +138,28 @@ The corner and the gain agree to the digits printed, and the offset within 0.000
 CI
 --
 
+The ``.ci/run`` of commit c02ed2c (2026-12-26, a clean clone with an empty HOME, 8 cores, nothing else
+running) took 3,003 s, 50 minutes, and ended SIGNOFF OPEN with every whole-circuit run at its end and
+every row met but those in ``signoff/pending``. The sign-off took 2,981 s of it. signoff queued the THD
+runs first, then the step and the 23 calibration runs, so that the three 390-cycle THD runs (about 19
+minutes each) ran beside the first calibration runs, and the last wave of calibration samples set the
+end. The ``.ci/run`` of 8bfb22b, on the same circuits, ended SIGNOFF FAIL after 2,761 s because one
+``trim_search`` sample fell back to a transient op (``doc/design_notes.rst``).
+
+The parts still to come add the extracted core to every whole-circuit run and a transistor step run
+of at most 80 cycles to the model bench at each corner, with the logic pins of ``lausc_analog`` driven
+statically. The extracted core adds parasitic capacitors but no MOS. The three step runs add about
+720 s of analysis at this run's 3.0 s a cycle, some 2 to 5 minutes once packed on the 8 cores beside
+the calibration samples. If the extracted core costs 10 to 20 % more iterations a cycle, the finished
+project lands near 57 to 65 minutes, inside the 100 minutes allowed for it and, on this machine,
+inside 80.
+
+Before the DAC's redesign
+-------------------------
+
+CI of cebf973
+~~~~~~~~~~~~~
+
 The ``.ci/run`` of commit cebf973 (2026-12-26, a clean clone with an empty HOME, 8 cores, nothing else
 running) took 3,310 s, 55 minutes, and ended SIGNOFF OPEN with every whole-circuit run at its end and
 every row met but those in ``signoff/pending``. The sign-off took 3,288 s of it. signoff queued the THD
@@ -148,6 +172,33 @@ to the model bench at each corner. The extracted core adds parasitic capacitors 
 more step runs add about 1,750 s of analysis at this CI run's 580 s a run. Packed on the 8 cores,
 that is some 4 to 10 minutes more, which leaves the finished project near 60 to 70 minutes, inside
 the 100 minutes allowed for it and, on this machine, inside 80.
+
+After the lean clock generator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Whole runs, start-up and the search included, from the ``.ci/run`` of commit cebf973 (2026-12-26, a clean
+clone, 8 cores). "Before" is the ``.ci/run`` of f93a701. The typical figures are the same, to the digit,
+in the ``signoff sim`` runs of each bench made before that CI run.
+
+================  ============  ==========  ==================  ==================  ==================
+Deck              Cycles a run  Runs in a   tt                  slow_cold           fast_hot
+                  (before)      sign-off    (before)            (before)            (before)
+================  ============  ==========  ==================  ==================  ==================
+``calibration``   261.6 (270)   23          2,480.5 (2,732)     2,502.3 (2,735)     2,460.5 (2,691)
+``step``          187 (250)     3           2,496.1 (2,788)     2,514.5 (2,779)     2,478.3 (2,703)
+``thd``           390 (390)     3           2,565.2 (2,834)     2,612.7 (2,852)     2,536.3 (2,763)
+``startup``       30 (30)       3           2,258.8 (2,391)     2,224.2 (2,328)     2,303.4 (2,386)
+================  ============  ==========  ==================  ==================  ==================
+
+The 20 mismatch samples of the calibration deck at tt counted 2,444.3 to 2,493.5 (2,711 to 2,755
+before).
+
+In that CI run, with 8 runs sharing the 8 cores, a cycle took 2.95 to 3.31 s of analysis in the
+calibration runs, 3.05 to 3.21 s in the step runs and 3.25 to 3.41 s in the THD runs. The 32
+whole-circuit runs took 19.49 million iterations and 24,816 s of analysis, 1.27 ms an iteration, where
+the CI run of f93a701 spent about 2.2 ms an iteration and 53,634 s on all its runs, nearly all of it
+whole-circuit. The time an iteration fell by 42 %. If it scales with the MOS count, the 26 % fewer
+MOS account for most of that; the rest is the machine and its load, which these runs cannot separate.
 
 Before the lean clock generator
 -------------------------------
