@@ -27,6 +27,7 @@ from .measure import (
     analysis_seconds,
     newton_per_cycle,
     offset_mv,
+    operating_point_fallbacks,
     read_trim_table,
     read_wrdata,
     sample_per_cycle,
@@ -110,8 +111,7 @@ def run_converged(arguments):
     analyses = text.count("Doing analysis at TEMP")
     if analyses == 0:
         raise ValueError(f"{path}: the log shows no analysis")
-    # A failed operating point becomes a transient one, which leaves slow bias nodes unsettled
-    fallbacks = text.count("Transient op started")
+    fallbacks = operating_point_fallbacks(text)
     if fallbacks:
         raise ValueError(f"{path}: {fallbacks} operating points fell back to a transient op")
     print(f"lausc converged: {analyses} analyses, no operating point fell back to a transient op")

@@ -300,6 +300,14 @@ def analysis_seconds(log_text):
         _analysis_time)
 
 
+def operating_point_fallbacks(log_text):
+    """Count the operating points that ngspice replaced by a transient op.
+
+    A failed operating point silently becomes a transient one, which leaves slow bias nodes unsettled.
+    """
+    return log_text.count("Transient op started")
+
+
 def read_trim_table(path):
     """Read a wrdata file of offsets in V on a scale of codes, as {code: offset}."""
     codes, columns = read_wrdata(path, ["offset"])

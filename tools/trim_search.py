@@ -10,6 +10,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from lausc.measure import operating_point_fallbacks  # noqa: E402
+
 DECK = ROOT / "tb" / "trim_search.spice"
 FIGURES = ("code", "ota_residual_27_mv", "step_27_mv", "step_cold_mv", "step_hot_mv",
            "residual_27_mv", "residual_cold_mv", "residual_hot_mv")
@@ -30,11 +33,13 @@ def environment(name):
 
 
 def build_deck(header, netlist, folder):
-    # Put the kit and the blocks ahead of the bench's own circuit
+    # Put the kit and the blocks ahead of the bench's own circuit, whose include is relative to tb/
     try:
         body = DECK.read_text().split("\n", 1)
     except OSError as error:
         raise BenchError(f"{DECK}: cannot read the deck ({error.strerror})") from None
+    body[1] = re.sub(r"^\.include (\S+)$", lambda match: f".include {DECK.parent / match.group(1)}",
+                     body[1], flags=re.MULTILINE)
     for path in (header, netlist):
         if not Path(path).is_file():
             raise BenchError(f"{path}: no such file")
@@ -61,8 +66,7 @@ def run_ngspice(deck, folder, minutes):
 
 
 def read_figures(text):
-    # A fallback to a transient operating point leaves a bias node unsettled
-    if "Transient op started" in text:
+    if operating_point_fallbacks(text):
         raise BenchError("an operating point fell back to a transient one, so the table cannot be trusted")
     for line in text.splitlines():
         if re.search(r"\berror\b", line, re.IGNORECASE):
@@ -70,7 +74,9 @@ def read_figures(text):
     figures = {}
     for line in text.splitlines():
         match = LINE.match(line)
-        if match and match.group(1) in FIGURES:
+        if match and match.group(1) == "sweep_points":
+            figures["sweep_points"] = match.group(2)
+        elif match and match.group(1) in FIGURES:
             try:
                 value = float(match.group(2))
             except ValueError:
@@ -78,10 +84,6 @@ def read_figures(text):
             if not math.isfinite(value):
                 raise BenchError(f"the figure is not finite: {line.strip()}")
             figures[match.group(1)] = value
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if match and match.group(1) == "sweep_points":
-            figures["sweep_points"] = match.group(2)
     if figures.get("sweep_points") != f"{SWEEP_POINTS}":
         raise BenchError(f"the temperature sweeps hold {figures.get('sweep_points', 'no')} points, not {SWEEP_POINTS}")
     missing = [name for name in FIGURES if name not in figures]
