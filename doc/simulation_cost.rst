@@ -145,6 +145,9 @@ runs first, then the step and the 23 calibration runs, so that the three 390-cyc
 minutes each) ran beside the first calibration runs, and the last wave of calibration samples set the
 end. The ``.ci/run`` of 8bfb22b, on the same circuits, ended SIGNOFF FAIL after 2,761 s because one
 ``trim_search`` sample fell back to a transient op (``doc/design_notes.rst``).
+The ``.ci/run`` of 937ecbf, which only shares the trim circuit between the ``trim`` and
+``trim_search`` decks, gave the same table and the same iteration counts, and took 2,992 s, with
+22,082 s of analysis in the whole-circuit runs, 1.13 ms an iteration.
 
 The parts still to come add the extracted core to every whole-circuit run and a transistor step run
 of at most 80 cycles to the model bench at each corner, with the logic pins of ``lausc_analog`` driven

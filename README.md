@@ -42,9 +42,10 @@ the trim step is a ratio of matched parts and holds when the temperature moves a
 
 ## Results
 
-The figures below come from the `.ci/run` of commit c02ed2c on 2026-12-26, run on a clean clone with an
-empty HOME, from its `build/signoff/lausc/spec/table.md`; that run ended SIGNOFF OPEN after 3,003 s
-(50 minutes), inside the 80-minute aim. "Met on the schematic" means the transistor netlists were
+The figures below come from the `.ci/run` of commit 937ecbf on 2026-12-26, run on a clean clone with an
+empty HOME, from its `build/signoff/lausc/spec/table.md`; that run ended SIGNOFF OPEN after 2,992 s
+(50 minutes), inside the 80-minute aim. The run of c02ed2c, before the trim decks shared their
+circuit, gave the same table. "Met on the schematic" means the transistor netlists were
 simulated with junction areas and estimated wire loads, since no block is drawn yet. Every
 whole-circuit run reached its end. The model, the logic's own bench and its flow are not built yet.
 A whole-circuit cycle costs some 2,450 to 2,600 Newton iterations, over the 2,000 that the rows on the
