@@ -95,6 +95,45 @@ Common-mode step error of 22 mV after the bleed
    fold node's 35 uA less the DAC's share, and the error is 12.1, 6.9 and 2.6 mV at slow_cold, tt and
    fast_hot (signoff sim, 2026-12-26).
 
+Drawn core
+----------
+
+Output common-mode error of -109 mV on the first extraction
+   The first cut of ``layout/lausc_core.py`` ran the clock tracks beside the CMFB's control nets, and
+   ``cm_loop`` at tt gave a ``cm_final_error_mv`` of -108.8 mV against 9.1 mV on the schematic with its
+   estimated wiring (signoff sim, 2026-12-26). The extraction had 11.5 fF from ``c2b`` to ``cmfb1``, and
+   a few fF from each clock to the refresh plates. With every clock coupling taken out of the extracted
+   netlist by hand, the same bench gave 4.6 mV, so the clocks alone were to blame. The clock tracks now
+   run between the ``vdda`` and ``vss`` tracks, and the clock buses in each CMFB channel lie on the side
+   of the switch row, behind a supply bus. That gave 17.9 mV. The dummy gates' stubs faced twice as
+   much of ``cmfb1`` and ``cmfb2`` as the switches' stubs did (3.6 fF from ``c2`` against 2.0 fF from
+   ``c2b``), so the strip between two dummies now joins its neighbours on a Metal1 bar and has no stub.
+   The couplings are now 2.07 and 2.02 fF, and ``cm_step_error`` is -8.5, 6.8 and -18.2 mV at tt,
+   slow_cold and fast_hot, against 20 mV. At fast_hot about -12 mV of that still comes from the clocks'
+   couplings onto the refresh plates (2 fF at most from one clock onto one plate), as a run with those
+   capacitors removed showed.
+
+156 MOS in the extracted core
+   Magic writes every finger as its own MOS, so the core came out with 156 (22 of them dummies) against
+   the schematic's 40, which would have taken the whole circuit from 234 to 350 MOS and each Newton
+   iteration up by about half. ``tools/merge_fingers.py`` joins the fingers that share gate, body,
+   length and the pair of source and drain nets into one device with the summed width, ``ng`` and
+   junction areas, and drops the dummies. The result, 38 MOS (the two pairs of parallel CMFB dummies
+   become one device each), is the ``extracted`` netlist of both configurations, which signoff matches
+   against the schematic and checks for capacitance.
+
+The kit's DRC passes two wide Metal2 lines 0.22 um apart
+   The project's own rule script (``tools/layout_rules.py``) found that the kit's KLayout deck, as
+   signoff runs it, did not flag a pair of 0.4 um Metal2 buses 0.22 um apart over 50 um, which break the
+   0.24 um space beside a line wider than 0.39 um. The layout keeps its buses 0.3 um apart. The planted
+   fault ``wide_bus_space`` packs them to 0.22 um: signoff's drc passes it and ``make rules`` fails it.
+
+The start-up bench stops on the core's schematic without wiring
+   With its estimated wire loads gone, the core's schematic stopped the start-up bench at tt with
+   'timestep too small' at 4.09 us (signoff sim --schematic, 2026-12-26). Every bench now simulates
+   the extracted core, which carries its wiring, so the schematic alone is no longer a netlist that is
+   signed off.
+
 Calibration logic and co-simulation
 -----------------------------------
 

@@ -69,18 +69,7 @@ xnr1tn2 r1tn c2 vcmc1 vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p p
 xdum1p vcmc1 c2b vcmc1 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdum1n vcmc1 c2b vcmc1 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* bottom plates, 10 % of each unit
-cbsop outp vss 20f
-cbson outn vss 20f
-cbrop robp vss 20f
-cbron robn vss 20f
-cbs1p o1p vss 10f
-cbs1n o1n vss 10f
-cbr1p r1bp vss 10f
-cbr1n r1bn vss 10f
-
-* estimated wiring, 20 fF per 100 um
-cwvcmc1 vcmc1 vss 10f
-cwvcmc2 vcmc2 vss 10f
+* The CMFB is drawn (layout/lausc_core.py, with the OTA): its wiring and the MIM plates' parasitics
+* come from the extracted layout, so this schematic carries no estimated loads.
 
 .ends lausc_cmfb

@@ -5,9 +5,10 @@
 + p1 p1b p1a p1ab p2 p2b p2a p2ab c2 c2b clear clearb hold holdb
 + vbp vbpc vbnc vbn vbp2 vref1 vdda vss
 
-* OTA and its common-mode feedback; the CMFB refreshes in p1, which runs during calibration too
-Xota vgp vgn outp outn o1p o1n foldp foldn vcmc1 vcmc2 vbp vbpc vbnc vdda vss lausc_ota
-Xcmfb outp outn o1p o1n vcmc1 vcmc2 vcm vref1 vbn vbp2 p1 p1b c2 c2b vdda vss lausc_cmfb
+* OTA and its common-mode feedback, drawn as one core; the CMFB refreshes in p1, which runs during
+* calibration too, and its control outputs join the OTA's common-mode gates here
+Xcore vgp vgn outp outn o1p o1n foldp foldn vcmc1 vcmc2 vcmc1 vcmc2 vcm vref1 vbn vbp2 vbp vbpc vbnc
++ p1 p1b c2 c2b vdda vss lausc_core
 
 * capacitor array
 Xcaps tsp bsp tsn bsn tdp odp tdn odn vgp vgn outp outn vss lausc_filter_caps

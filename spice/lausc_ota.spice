@@ -46,19 +46,7 @@ xrzp o1p zp vss rppd w=1u l=3.5u
 xrzn o1n zn vss rppd w=1u l=3.5u
 xccp zp outp cap_cmim w=60.3u l=60.3u
 xccn zn outn cap_cmim w=60.3u l=60.3u
-* bottom plates on the outputs, 10 % of Cc
-cccbp outp vss 0.55p
-cccbn outn vss 0.55p
-
-* estimated wiring, 20 fF per 100 um
-cwoutp outp vss 20f
-cwoutn outn vss 20f
-cwo1p o1p vss 12f
-cwo1n o1n vss 12f
-cwfoldp foldp vss 12f
-cwfoldn foldn vss 12f
-cwtail tail vss 10f
-cwvcmc1 vcmc1 vss 20f
-cwvcmc2 vcmc2 vss 20f
+* The OTA is drawn (layout/lausc_core.py, with the CMFB): its wiring and the MIM plates' parasitics
+* come from the extracted layout, so this schematic carries no estimated loads.
 
 .ends lausc_ota

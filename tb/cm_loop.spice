@@ -6,8 +6,8 @@ iref vdda iref 10u
 
 * blocks
 xbias iref vbp vbpc vbnc vbn vbp2 vref1 vcm vbdac vdda 0 lausc_bias
-xota inp inn outp outn o1p o1n foldp foldn vcmc1o vcmc2o vbp vbpc vbnc vdda 0 lausc_ota
-xcmfb outp outn o1p o1n vcmc1 vcmc2 vcm vref1 vbn vbp2 c1 c1b c2 c2b vdda 0 lausc_cmfb
+xcore inp inn outp outn o1p o1n foldp foldn vcmc1o vcmc2o vcmc1 vcmc2 vcm vref1 vbn vbp2 vbp vbpc vbnc
++ c1 c1b c2 c2b vdda 0 lausc_core
 
 * trim DAC at mid code (128), cal low, vddd levels through 1 kOhm
 xdac foldp foldn lo hi lo hi lo hi lo hi lo hi lo hi lo hi hi lo hi vbdac vbnc vbn vddd 0 lausc_dac
@@ -38,7 +38,7 @@ lcm1 servo1 vcmc1 1g
 ecm2 servo2 0 vol='v(vbp2) + 0.5*(v(outp)+v(outn)) - v(vcm)'
 lcm2 servo2 vcmc2 1g
 
-* break points between the CMFB and the OTA gates
+* break points between the CMFB's outputs and the OTA's common-mode gates, pins of the core
 vinj1 vcmc1o vcmc1 dc 0 ac 0
 iinj1 0 vcmc1 dc 0 ac 0
 vinj2 vcmc2o vcmc2 dc 0 ac 0

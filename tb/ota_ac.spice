@@ -8,8 +8,8 @@ iref vddb iref 10u
 
 * blocks
 xbias iref vbp vbpc vbnc vbn vbp2 vref1 vcm vbdac vddb 0 lausc_bias
-xota inp inn outp outn o1p o1n foldp foldn vcmc1 vcmc2 vbp vbpc vbnc vddo 0 lausc_ota
-xcmfb outp outn o1p o1n vcmc1 vcmc2 vcm vref1 vbn vbp2 c1 c1b c2 c2b vdda 0 lausc_cmfb
+xcore inp inn outp outn o1p o1n foldp foldn vcmc1 vcmc2 vcmc1 vcmc2 vcm vref1 vbn vbp2 vbp vbpc vbnc
++ c1 c1b c2 c2b vddo 0 lausc_core
 
 * CMFB frozen in c1, so only the sense caps reach vcmc1 and vcmc2
 vc1 c1s 0 {vdd}
@@ -46,8 +46,8 @@ op
 * operating point
 let iota = -i(vddo)*1e6
 let ibias = -i(vddb)*1e6
-let icmfb = -i(vdda)*1e6
-echo "op supply: ota $&iota uA, bias with iref and vcm divider $&ibias uA, cmfb $&icmfb uA"
+let iother = -i(vdda)*1e6
+echo "op supply: core (OTA and CMFB) $&iota uA, bias with iref and vcm divider $&ibias uA, other $&iother uA"
 let dvc2 = v(vcmc2)-v(vbp2)
 let dvc1 = v(vcmc1)-v(vbn)
 let ocm = v(outp)-v(vcm)

@@ -107,10 +107,39 @@ The step response below is the tt run of the step bench in the same CI run.
 | the same in the 20 mismatch samples at typical | at most 2000 | 2493.8 |  | tt sample 9 | 2448.2 | 2493.8 | missed on the schematic |
 
 
+## Drawn core
+
+The OTA and its CMFB are drawn as one cell, `lausc_core` (`spice/lausc_core.spice`), by the gdstk
+script `layout/lausc_core.py`. It is 256.4 um by 221.8 um. The nine OTA arrays are stacked on the
+centre line, each in its own tap ring with a dummy finger at both ends. The input pair is a common
+centroid (ABBA ABBA in two-finger units) in its own n-well on the tail. The sinks and the second stage
+are interdigitated in ABBA order, and the cascodes and loads in ABBAAB, since three fingers a side
+allow no common centroid. The Miller capacitors and nulling resistors are mirrored about the centre
+line. The CMFB's unit capacitors sit in two rows around its switch rows. A p+ ring on vss closes the
+cell, and vdda and vss are strapped on TopMetal2.
+
+The CMFB's control outputs (`cmfb1`, `cmfb2`) and the OTA's common-mode gates (`vcmc1`, `vcmc2`) are
+separate pins, which the filter joins, so that `cm_loop` can open either common-mode loop there.
+
+![Layout of lausc_core](doc/lausc_core_layout.png)
+
+The plot is written by `python3 tools/plot_layout.py build/gds/lausc_core.gds doc/lausc_core_layout.png`.
+
+    make layout     # build/gds/lausc_core.gds
+    make extract    # Magic's extraction (capacitance only), fingers joined: build/pex/lausc_core.spice
+    make rules      # the project's own check of LU.b and the wide-line spacing on the GDS
+
+`signoff/lausc_core.toml` runs the kit's KLayout DRC, LVS by Magic and netgen, and `core_phase_margin`
+on the drawn core alone, from the bench `tb/core_loop.spice`. In `signoff/lausc.toml` every bench
+simulates the extracted core. Magic writes each finger as a MOS, so `tools/merge_fingers.py` joins the
+fingers back into the schematic's devices, which keeps the whole circuit's MOS count and with it the
+cost of a Newton iteration. The kit's DRC deck does not flag two wide Metal2 lines that break the
+wide-line space, which `make rules` does (`doc/design_notes.rst`).
+
 ## Use
 
-You need ngspice 45, Verilator, Python 3.11 with NumPy (and matplotlib for the plot), the IHP SG13G2 kit
-in `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command that judges every figure of the
+You need ngspice 45, Verilator, Python 3.11 with NumPy, gdstk and the klayout module (and matplotlib for
+the plots), the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command that judges every figure of the
 specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 everything that failed is on the pending list, `signoff/pending`.
 
@@ -126,18 +155,20 @@ clock coverage:
     make test
 
 `make signoff` runs the whole sign-off (`signoff run signoff/lausc.toml`), every bench at every corner.
-`.ci/run` installs what it needs, builds, runs the tests, signs off and prints `signoff/pending`.
+`.ci/run` installs what it needs, builds (the co-simulation library, the core's GDS and its extraction),
+runs the tests and the own layout rules, signs off both configurations and prints `signoff/pending`.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block; `lausc_filter_caps.spice` is typed out by `tools/filter_netlist.py` |
+| `layout/lausc_core.py` | the gdstk script that draws the OTA and its CMFB |
 | `rtl/lausc_cal.sv` | calibration logic; `lausc_cal_cosim.sv` wraps it for ngspice's `d_cosim` |
 | `tb/` | plain ngspice benches, one a figure group; `harness.spice` holds the whole-circuit sources and loads, and `clock.spice` (typed out by `tools/clock_pwl.py`) its clock |
 | `lausc/` | measurement code used by the benches (THD, time constant, offset, trim) |
-| `tools/` | generators of the typed-out netlists and the bench clock, the co-simulation build, the plot, and `trim_search.py`, the command bench that finds the trim code at 27 C and applies it at -40 and 125 C |
+| `tools/` | generators of the typed-out netlists and the bench clock, the co-simulation build, the plots, `merge_fingers.py`, which joins the extracted fingers, `layout_rules.py`, the own check of LU.b and the wide-line spacing, and `trim_search.py`, the command bench that finds the trim code at 27 C and applies it at -40 and 125 C |
 | `tests/` | tests of the measurement code on records with known answers, and of each whole-circuit deck against the bench clock |
 | `gmid/` | gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, made by `make gmid` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the filter and of the drawn core, the locked limits and the pending list |
 | `doc/` | design review, design notes and the datasheet's plots |
