@@ -128,6 +128,16 @@ The kit's DRC passes two wide Metal2 lines 0.22 um apart
    0.24 um space beside a line wider than 0.39 um. The layout keeps its buses 0.3 um apart. The planted
    fault ``wide_bus_space`` packs them to 0.22 um: signoff's drc passes it and ``make rules`` fails it.
 
+The trim bench fell back to a transient op in one sample with the extracted core
+   The ``.ci/run`` of b95ac5e ended SIGNOFF FAIL after 3,554 s because the trim bench's first ``op``
+   and one sweep start found no operating point at slow_cold in mismatch sample 13, and
+   ``lausc converged`` failed the run (its step read 1.42 mV from the unsettled loop). Gmin and source
+   stepping wandered off with the nulling resistor's terminals beyond the model's ``vmax``. The trim
+   circuit now sets nodesets at half the supply on the OTA's inputs and outputs, beside the one on
+   ``vbdac``. The same run by hand then converged with no fallback and a step of 0.207 mV, and the trim
+   bench at slow_cold and fast_hot and the trim search at tt converged in all 20 samples (signoff sim,
+   2026-12-26).
+
 The start-up bench stops on the core's schematic without wiring
    With its estimated wire loads gone, the core's schematic stopped the start-up bench at tt with
    'timestep too small' at 4.09 us (signoff sim --schematic, 2026-12-26). Every bench now simulates

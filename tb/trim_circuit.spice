@@ -54,6 +54,7 @@ xb6 code d6 d6b vddd bit weight=64
 xb7 code d7 d7b vddd bit weight=128
 xbcal kcal cal calb vddd bit weight=1
 
-* Start vbdac near its level. From zero, gmin stepping can fail on the replica subtraction that
-* feeds it, and the transient op that ngspice falls back to leaves it unsettled.
-.nodeset v(vbdac)=0.9
+* Start vbdac near its level, and the OTA's inputs and outputs at the output common mode. From zero,
+* gmin stepping can fail on the replica subtraction that feeds vbdac, or on the extracted core in a
+* mismatch sample, and the transient op that ngspice falls back to leaves the loop unsettled.
+.nodeset v(vbdac)=0.9 v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
