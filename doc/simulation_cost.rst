@@ -19,24 +19,59 @@ an output latch, and phase 1 running through calibration (which removed the four
 the whole circuit from 345 to 255 MOS (commit 7f77e18). The trim DAC's redesign then steered its units
 with core devices driven straight from the logic, which removed the eight code-bit shifters, and added
 the replica pair that sets its unit current, the bleeds of its cascodes and the switches of its
-rounding unit's gate, for 234 MOS:
+rounding unit's gate, for 234 MOS. The drawn core's extraction, with its fingers joined back into the
+schematic's devices, makes the two pairs of parallel CMFB dummies one device each, for 232:
 
-=====================  ============  ============  ===
-Block                  f93a701       cebf973       Now
-=====================  ============  ============  ===
-Level shifters         98 (13)       64 (13)       32 (5)
-Clock generator        82            44            44
-Switches               46            38            38
-Comparator             27            17            17
-DAC                    27            27            31
-Bias                   25            25            32
-CMFB                   24            24            24
-OTA                    16            16            16
-Total                  345           255           234
-=====================  ============  ============  ===
+=====================  ============  ============  ============  ===
+Block                  f93a701       cebf973       c02ed2c       Now
+=====================  ============  ============  ============  ===
+Level shifters         98 (13)       64 (13)       32 (5)        32 (5)
+Clock generator        82            44            44            44
+Switches               46            38            38            38
+Comparator             27            17            17            17
+DAC                    27            27            31            31
+Bias                   25            25            32            32
+CMFB                   24            24            24            22
+OTA                    16            16            16            16
+Total                  345           255           234           232
+=====================  ============  ============  ============  ===
 
-Newton iterations a cycle now
------------------------------
+The extracted core
+------------------
+
+Every whole-circuit deck now simulates the core from its extracted layout (capacitance only, 305
+coupling and ground capacitors from Magic) in place of the schematic with estimated wire loads.
+Whole runs, start-up and the search included, from the ``.ci/run`` of commit effb74e (2026-12-26, a
+clean clone with an empty HOME, 8 cores, nothing else running), against the schematic in the
+``.ci/run`` of c02ed2c (in parentheses). Iterations a cycle, then analysis seconds a cycle with 8 runs
+sharing the 8 cores:
+
+================  ============  ==========  ==================  ==================  ==================
+Deck              Cycles a run  Runs in a   tt                  slow_cold           fast_hot
+                                sign-off
+================  ============  ==========  ==================  ==================  ==================
+``calibration``   261.6         23          2,347.1 (2,479.4)   2,422.1 (2,499.5)   2,348.6 (2,457.8)
+                                            3.31 s (2.97 s)     3.51 s (2.94 s)     3.20 s (2.73 s)
+``step``          187           3           2,407.0 (2,498.3)   2,449.7 (2,527.6)   2,380.0 (2,478.2)
+                                            3.37 s (3.07 s)     3.48 s (3.17 s)     3.46 s (3.03 s)
+``thd``           390           3           2,453.2 (2,564.4)   2,520.3 (2,621.0)   2,429.2 (2,540.0)
+                                            3.43 s (2.96 s)     3.52 s (3.01 s)     3.30 s (2.95 s)
+``startup``       30            3           2,232.5 (2,261.6)   2,222.0 (2,239.1)   2,261.3 (2,307.9)
+                                            2.97 s (2.59 s)     2.76 s (2.64 s)     2.64 s (2.61 s)
+================  ============  ==========  ==================  ==================  ==================
+
+The 20 mismatch samples of the calibration deck counted 2,336.9 to 2,389.7 iterations a cycle (2,448.2
+to 2,493.8 on the schematic) and took 2.91 to 3.25 s a cycle. The 32 runs took 18.66 million
+iterations, 4 % fewer than the 19.50 million on the schematic, and 24,829 s of analysis, 1.33 ms an
+iteration against 1.13 ms. The slower iteration comes from the machine, not the netlist. The start-up
+deck at tt, run by ``signoff sim`` on this CI's machine for the extracted core (commit b95ac5e) and for
+the schematic (commit f38b3d6) at the same time, two runs on the 8 cores, took 66,974 and 67,849
+iterations and 93.1 and 94.2 s of analysis, 1.391 and 1.388 ms an iteration. The extracted core adds
+capacitors but no MOS, so an iteration costs what it did, and the circuit takes 1 to 5 % fewer
+iterations a cycle.
+
+Newton iterations a cycle before the drawn core
+-----------------------------------------------
 
 Whole runs, start-up and the search included, from the ``.ci/run`` of commit c02ed2c (2026-12-26, a clean
 clone, 8 cores, nothing else running). The figures in parentheses are from the ``.ci/run`` of cebf973,
@@ -137,6 +172,22 @@ The corner and the gain agree to the digits printed, and the offset within 0.000
 
 CI
 --
+
+The ``.ci/run`` of commit effb74e (2026-12-26, a clean clone with an empty HOME, 8 cores, nothing else
+running) took 3,376 s, 56 minutes, inside the 100 minutes allowed for it. ``signoff/lausc.toml`` ended
+SIGNOFF OPEN after 3,319 s of simulation, with every whole-circuit run at its end and every row met
+but those in ``signoff/pending``, and ``signoff/lausc_core.toml`` ended SIGNOFF PASS. As before, the
+three THD runs went first and the last wave of calibration samples set the end. The ``.ci/run`` of
+b95ac5e, on the same whole-circuit netlists, took 3,554 s and ended SIGNOFF FAIL on a trim bench
+sample whose operating point fell back to a transient op (``doc/design_notes.rst``).
+
+The part still to come adds a transistor step run of at most 80 cycles to the model bench at each
+corner, with the logic pins of ``lausc_analog`` driven statically: about 800 s of analysis at this
+run's 3.4 s a cycle, some 2 to 5 minutes once packed on the 8 cores beside the calibration samples,
+which leaves the finished project near 60 minutes on this machine.
+
+Before the drawn core
+~~~~~~~~~~~~~~~~~~~~~
 
 The ``.ci/run`` of commit c02ed2c (2026-12-26, a clean clone with an empty HOME, 8 cores, nothing else
 running) took 3,003 s, 50 minutes, and ended SIGNOFF OPEN with every whole-circuit run at its end and

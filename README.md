@@ -42,16 +42,24 @@ the trim step is a ratio of matched parts and holds when the temperature moves a
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 937ecbf on 2026-12-26, run on a clean clone with an
-empty HOME, from its `build/signoff/lausc/spec/table.md`; that run ended SIGNOFF OPEN after 2,992 s
-(50 minutes), inside the 80-minute aim. The run of c02ed2c, before the trim decks shared their
-circuit, gave the same table. "Met on the schematic" means the transistor netlists were
-simulated with junction areas and estimated wire loads, since no block is drawn yet. Every
-whole-circuit run reached its end. The model, the logic's own bench and its flow are not built yet.
-A whole-circuit cycle costs some 2,450 to 2,600 Newton iterations, over the 2,000 that the rows on the
-calibration deck allow, so those two rows stand in `signoff/pending` (`doc/simulation_cost.rst`).
-The trim rows over temperature come from `tools/trim_search.py`, which finds the code at 27 C and
-applies it at -40 and 125 C on the same die, without charge injection.
+The figures below come from the `.ci/run` of commit effb74e on 2026-12-26, run on a clean clone with an
+empty HOME, from its `build/signoff/lausc/spec/table.md` and `build/signoff/lausc_core/spec/table.md`.
+That run took 3,376 s (56 minutes). `signoff/lausc.toml` ended SIGNOFF OPEN and
+`signoff/lausc_core.toml` SIGNOFF PASS. Every bench simulates the OTA and its CMFB from the extracted
+layout of `lausc_core`, and every other block from its schematic, with junction areas and estimated
+wire loads. signoff calls a figure "met on the schematic" when any block of its bench is a schematic,
+so in the first table that wording covers the extracted core too. The second table is on the drawn
+core alone. Every whole-circuit run reached its end. The model, the logic's own bench and its flow are
+not built yet. A whole-circuit cycle costs some 2,200 to 2,500 Newton iterations, over the 2,000 that
+the rows on the calibration deck allow, so those two rows stand in `signoff/pending`
+(`doc/simulation_cost.rst`). The trim rows over temperature come from `tools/trim_search.py`, which
+finds the code at 27 C and applies it at -40 and 125 C on the same die, without charge injection.
+
+Against the CI run of 937ecbf, on the core's schematic, the output common mode sits lower: the
+start-up error is -30.8 mV at fast_hot (5.5 mV at worst before) and the common-mode step error -18.2 mV
+(12.1 mV). In the common-mode loop bench most of that shift comes from the clocks' couplings onto
+the CMFB's refresh plates (`doc/design_notes.rst`). The supply current rose from 0.420 to 0.441 mA and the noise estimate at
+fast_hot from 140.4 to 145.3 uV.
 
 The step response below is the tt run of the step bench in the same CI run.
 
@@ -59,37 +67,37 @@ The step response below is the tt run of the step bench in the same CI run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| THD at 3 Vpp differential, 3.90625 kHz, one 256-cycle period after settling | at most -68 | -99.46 | dBc | slow_cold | -109.74 | -99.46 | met on the schematic |
-| THD stretch goal | at most -76 | -99.46 | dBc | slow_cold | -109.74 | -99.46 | met on the schematic (stretch) |
-| corner frequency from the step-response time constant, 9.27 kHz within 3 % | at least 8.9919, at most 9.5481 | 9.2738 | kHz | fast_hot | 9.2735 | 9.2738 | met on the schematic |
+| THD at 3 Vpp differential, 3.90625 kHz, one 256-cycle period after settling | at most -68 | -99.57 | dBc | slow_cold | -108.73 | -99.57 | met on the schematic |
+| THD stretch goal | at most -76 | -99.57 | dBc | slow_cold | -108.73 | -99.57 | met on the schematic (stretch) |
+| corner frequency from the step-response time constant, 9.27 kHz within 3 % | at least 8.9919, at most 9.5481 | 9.2739 | kHz | fast_hot | 9.2735 | 9.2739 | met on the schematic |
 | whole circuit on transistors: DC gain after calibration, typical corner | at least 0.99, at most 1.01 | 1.0001 |  | tt | 1.0001 | 1.0001 | met on the schematic |
-| whole circuit on transistors: DC gain after calibration, every corner | at least 0.99, at most 1.01 | 1.0002 |  | slow_cold | 0.9999 | 1.0002 | met on the schematic |
-| input-referred offset after calibration, with charge injection, 250 cycles after reset release | at least -1, at most 1 | 0.1802 | mV | slow_cold | -0.1604 | 0.1802 | met on the schematic |
-| the same in 20 fixed-seed mismatch samples at typical | at least -1, at most 1 | -0.3441 | mV | tt sample 14 | -0.3441 | 0.228 | met on the schematic |
-| input-referred offset before trim, reported | no limit | -7.0696 | mV | tt, 3sigma of 20 samples | -7.0696 | 6.9467 | measured on the schematic (stretch) |
-| output common-mode error 20 us after a supply ramp from zero | at least -50, at most 50 | 5.508 | mV | slow_cold | -3.269 | 5.508 | met on the schematic |
+| whole circuit on transistors: DC gain after calibration, every corner | at least 0.99, at most 1.01 | 1.0002 |  | slow_cold | 1 | 1.0002 | met on the schematic |
+| input-referred offset after calibration, with charge injection, 250 cycles after reset release | at least -1, at most 1 | 0.1796 | mV | slow_cold | 0.1591 | 0.1796 | met on the schematic |
+| the same in 20 fixed-seed mismatch samples at typical | at least -1, at most 1 | 0.2972 | mV | tt sample 12 | -0.2337 | 0.2972 | met on the schematic |
+| input-referred offset before trim, reported | no limit | -6.8478 | mV | tt, 3sigma of 20 samples | -6.8478 | 7.7735 | measured on the schematic (stretch) |
+| output common-mode error 20 us after a supply ramp from zero | at least -50, at most 50 | -30.837 | mV | fast_hot | -30.837 | -8.1635 | met on the schematic |
 | clock cycles from reset release to ready | at most 80 | 74 |  | tt | 74 | 74 | met on the schematic |
-| supply current from vdda in operation | at most 0.7 | 0.42005 | mA | tt | 0.42005 | 0.42005 | met on the schematic |
+| supply current from vdda in operation | at most 0.7 | 0.44095 | mA | tt | 0.44095 | 0.44095 | met on the schematic |
 | OTA open-loop DC gain | at least 75 | 116.74 | dB | fast_hot | 116.74 | 122.12 | met on the schematic |
-| phase margin of the hold-phase loop | at least 55 | 70.17 | deg | fast_hot | 70.17 | 76.62 | met on the schematic |
-| phase margin of the common-mode feedback loop | at least 55 | 92.937 | deg | fast_hot | 92.937 | 93.323 | met on the schematic |
+| phase margin of the hold-phase loop | at least 55 | 70.989 | deg | fast_hot | 70.989 | 77.371 | met on the schematic |
+| phase margin of the common-mode feedback loop | at least 55 | 92.763 | deg | fast_hot | 92.763 | 93.128 | met on the schematic |
 | largest step of the offset DAC between adjacent codes, referred to the OTA input | at most 0.3 | 0.18588 | mV | slow_cold | 0.15853 | 0.18588 | met on the schematic |
 | smaller of the two end-point offsets of the DAC, referred to the OTA input | at least 15 | 20.03 | mV | fast_hot | 20.03 | 23.331 | met on the schematic |
-| output noise, differential rms, estimated from OTA .noise plus kT/C | at most 150 | 140.44 | uV | fast_hot temp=125 | 134.36 | 140.44 | met on the schematic |
+| output noise, differential rms, estimated from OTA .noise plus kT/C | at most 150 | 145.34 | uV | fast_hot temp=125 | 139.4 | 145.34 | met on the schematic |
 | dynamic range from the model | at least 80 |  | dB |  |  |  | not measured (stretch) |
 | corner frequency of the real-number model against the transistors | at least -2, at most 2 |  | % |  |  |  | not measured |
 | failures of the calibration logic's benches | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack of the routed logic | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed logic | at least 0 |  | ns |  |  |  | not measured |
 | routing violations of the logic | at most 0 |  |  |  |  |  | not measured |
-| unity-gain frequency of the hold-phase loop, which sets calibration growth and p2 settling | at least 5 | 6.1954 | MHz | fast_hot | 6.1954 | 7.2434 | met on the schematic |
-| output common-mode error after a common-mode current step in the switched loop, which shows its sign | at least -20, at most 20 | 12.112 | mV | slow_cold | 2.5638 | 12.112 | met on the schematic |
-| largest DAC step in 20 fixed-seed mismatch samples (second review, case 3) | at most 0.3 | 0.21744 | mV | slow_cold sample 14 | 0.1536 | 0.21744 | met on the schematic |
-| DAC step at the MSB transition (code 127 to 128), mean plus three sigma of 20 fixed-seed mismatch samples (fourth review, case 15) | at most 0.3 | 0.2363 | mV | slow_cold, 3sigma of 20 samples | 0.10472 | 0.2363 | met on the schematic |
-| largest offset at the filter input with the code found at 27 C and applied at -40 C and 125 C, DAC and OTA on transistors without charge injection, 20 fixed-seed mismatch samples at typical (second review, case 1) | at least -1, at most 1 | 0.3674 | mV | tt sample 3 | -0.2386 | 0.3674 | met on the schematic |
-| the same, mean plus and minus three sigma, which bounds the dies that 20 samples do not show (review of the DAC redesign, case 3) | at least -1, at most 1 | 0.60969 | mV | tt, 3sigma of 20 samples | -0.47514 | 0.60969 | met on the schematic |
-| the same in every sample, against the 0.6 mV that the offset budget leaves the trim residual at the filter input (review of the DAC redesign, case 3) | at least -0.6, at most 0.6 | 0.3674 | mV | tt sample 3 | -0.2386 | 0.3674 | met on the schematic |
-| highest voltage on the DAC's core-device tails and sink nodes while vdda ramps from zero in 10 us, against their 1.32 V rating (review of the DAC redesign, case 1) | at most 1.32 | 0.57861 | V | fast_hot | 0.45281 | 0.57861 | met on the schematic |
+| unity-gain frequency of the hold-phase loop, which sets calibration growth and p2 settling | at least 5 | 6.2369 | MHz | fast_hot | 6.2369 | 7.2822 | met on the schematic |
+| output common-mode error after a common-mode current step in the switched loop, which shows its sign | at least -20, at most 20 | -18.158 | mV | fast_hot | -18.158 | 6.7549 | met on the schematic |
+| largest DAC step in 20 fixed-seed mismatch samples (second review, case 3) | at most 0.3 | 0.21572 | mV | slow_cold sample 4 | 0.15891 | 0.21572 | met on the schematic |
+| DAC step at the MSB transition (code 127 to 128), mean plus three sigma of 20 fixed-seed mismatch samples (fourth review, case 15) | at most 0.3 | 0.24921 | mV | slow_cold, 3sigma of 20 samples | 0.10205 | 0.24921 | met on the schematic |
+| largest offset at the filter input with the code found at 27 C and applied at -40 C and 125 C, DAC and OTA on transistors without charge injection, 20 fixed-seed mismatch samples at typical (second review, case 1) | at least -1, at most 1 | -0.4029 | mV | tt sample 9 | -0.4029 | 0.2685 | met on the schematic |
+| the same, mean plus and minus three sigma, which bounds the dies that 20 samples do not show (review of the DAC redesign, case 3) | at least -1, at most 1 | -0.62841 | mV | tt, 3sigma of 20 samples | -0.62841 | 0.59493 | met on the schematic |
+| the same in every sample, against the 0.6 mV that the offset budget leaves the trim residual at the filter input (review of the DAC redesign, case 3) | at least -0.6, at most 0.6 | -0.4029 | mV | tt sample 9 | -0.4029 | 0.2685 | met on the schematic |
+| highest voltage on the DAC's core-device tails and sink nodes while vdda ramps from zero in 10 us, against their 1.32 V rating (review of the DAC redesign, case 1) | at most 1.32 | 0.57852 | V | fast_hot | 0.45332 | 0.57852 | met on the schematic |
 | largest on-resistance of the signal switches over 0.75 to 2.6 V | at most 2000 | 1225.6 | ohm | slow_cold | 852.8 | 1225.6 | met on the schematic |
 | largest on-resistance of the top-plate switches | at most 10000 | 7654.7 | ohm | slow_cold | 5405 | 7654.7 | met on the schematic |
 | largest on-resistance of the calibration switches | at most 1000 | 666.56 | ohm | slow_cold | 587.45 | 666.56 | met on the schematic |
@@ -103,9 +111,14 @@ The step response below is the tt run of the step bench in the same CI run.
 | comparator reads -1 mV as 0 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | time for the comparator to resolve 1 mV | at most 100 | 47.176 | ns | slow_cold | 34.235 | 47.176 | met on the schematic |
 | reference current that the bench's PMOS mirror delivers into iref, within 2 % of 10 uA | at least 9.8, at most 10.2 | 10.029 | uA | fast_hot | 9.9946 | 10.029 | met on the schematic |
-| Newton iterations a simulated cycle of the calibration deck, which sets the time of a sign-off | at most 2000 | 2499.5 |  | slow_cold | 2457.8 | 2499.5 | missed on the schematic |
-| the same in the 20 mismatch samples at typical | at most 2000 | 2493.8 |  | tt sample 9 | 2448.2 | 2493.8 | missed on the schematic |
+| Newton iterations a simulated cycle of the calibration deck, which sets the time of a sign-off | at most 2000 | 2422.1 |  | slow_cold | 2347.1 | 2422.1 | missed on the schematic |
+| the same in the 20 mismatch samples at typical | at most 2000 | 2389.7 |  | tt sample 1 | 2336.9 | 2389.7 | missed on the schematic |
 
+The drawn core alone (`tb/core_loop.spice`, with the bias and the DAC as bench parts):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| phase margin of the hold-phase loop around the drawn OTA and its common-mode feedback, extracted | at least 55 | 71.147 | deg | fast_hot | 71.147 | 77.173 | met |
 
 ## Drawn core
 
