@@ -178,7 +178,7 @@ runs the tests and the own layout rules, signs off both configurations and print
 | `spice/` | one hand-written subcircuit a block; `lausc_filter_caps.spice` is typed out by `tools/filter_netlist.py` |
 | `layout/lausc_core.py` | the gdstk script that draws the OTA and its CMFB |
 | `rtl/lausc_cal.sv` | calibration logic; `lausc_cal_cosim.sv` wraps it for ngspice's `d_cosim` |
-| `tb/` | plain ngspice benches, one a figure group; `harness.spice` holds the whole-circuit sources and loads, and `clock.spice` (typed out by `tools/clock_pwl.py`) its clock |
+| `tb/` | plain ngspice benches, one a figure group; `harness.spice` holds the whole-circuit sources and loads, `hold_loop.spice` the hold-phase loop that `ota_loop` and `core_loop` share, and `clock.spice` (typed out by `tools/clock_pwl.py`) its clock |
 | `lausc/` | measurement code used by the benches (THD, time constant, offset, trim) |
 | `tools/` | generators of the typed-out netlists and the bench clock, the co-simulation build, the plots, `merge_fingers.py`, which joins the extracted fingers, `layout_rules.py`, the own check of LU.b and the wide-line spacing, and `trim_search.py`, the command bench that finds the trim code at 27 C and applies it at -40 and 125 C |
 | `tests/` | tests of the measurement code on records with known answers, and of each whole-circuit deck against the bench clock |
