@@ -71,7 +71,7 @@ def merge(text):
     if not any(line.lower().startswith(".ends") for _, line in lines):
         raise NetlistError("no .ends line")
 
-    groups, order, dummies, fingers = {}, [], 0, 0
+    groups, dummies, fingers = {}, 0, 0
     out = []
     for number, line in lines:
         fields = line.split()
@@ -85,20 +85,14 @@ def merge(text):
             key = (mos["model"], mos["g"], mos["b"], frozenset((mos["d"], mos["s"])), round(length * 1e9))
             if key not in groups:
                 groups[key] = []
-                order.append(key)
                 out.append(("mos", key))
             groups[key].append(mos)
-        elif fields and fields[0].lower() == ".ends":
-            out.append(("ends", line))
         else:
             out.append(("line", line))
 
     written = []
     for kind, item in out:
         if kind == "line":
-            written.append(item)
-            continue
-        if kind == "ends":
             written.append(item)
             continue
         members = groups[item]
@@ -125,7 +119,7 @@ def merge(text):
                 f"w={width * 1e6:.6g}u l={first['params']['l']} ng={len(members)} "
                 f"ad={ad * 1e12:.6g}p as={as_ * 1e12:.6g}p pd={pd * 1e6:.6g}u ps={ps * 1e6:.6g}u")
         written.append(line + (" " + extra if extra else ""))
-    return "\n".join(written) + "\n", fingers, len(order), dummies
+    return "\n".join(written) + "\n", fingers, len(groups), dummies
 
 
 def main():
