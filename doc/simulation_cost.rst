@@ -179,7 +179,9 @@ SIGNOFF OPEN after 3,319 s of simulation, with every whole-circuit run at its en
 but those in ``signoff/pending``, and ``signoff/lausc_core.toml`` ended SIGNOFF PASS. As before, the
 three THD runs went first and the last wave of calibration samples set the end. The ``.ci/run`` of
 b95ac5e, on the same whole-circuit netlists, took 3,554 s and ended SIGNOFF FAIL on a trim bench
-sample whose operating point fell back to a transient op (``doc/design_notes.rst``).
+sample whose operating point fell back to a transient op (``doc/design_notes.rst``). The ``.ci/run`` of
+e0518e4, on the same netlists, gave the same table and the same 18,663,657 iterations, took 3,387 s,
+and ended with the same two verdicts.
 
 The part still to come adds a transistor step run of at most 80 cycles to the model bench at each
 corner, with the logic pins of ``lausc_analog`` driven statically: about 800 s of analysis at this
