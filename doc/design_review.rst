@@ -261,7 +261,8 @@ bounce through the core gates, or an NQS model of the charge push in case 1.
        floating node. The same power-up transients with a 1 us ramp now keep every core-device
        node at or below 0.65 V (ngspice, 2026-12-26), and the ``startup`` bench's 10 us ramp at or
        below 0.58 V. The decks' 1 ns supply step still
-       lifts bit 5's tail to 1.54 V at ``fast_hot`` for a moment, so vdda must ramp in 1 us or more.
+       lifts bit 5's tail to 1.54 V at ``fast_hot`` for a moment, so vdda must ramp in 1 us or more,
+       with vddd up no later than vdda.
      - ``dac_core_stress`` row on the ``startup`` bench: 0.45 to 0.58 V over the 10 us ramp at the
        three corners (signoff sim, 2026-12-26).
    * - 2
@@ -292,3 +293,9 @@ bounce through the core gates, or an NQS model of the charge push in case 1.
        0.256 V that the unit needs. The plan is not the project's to edit, so its row stands in
        ``signoff/pending``.
      - ``trim`` at ``slow_cold``.
+   * - 5
+     - While vddd lags vdda, every steering switch is off, and the floating tails rise far above
+       1.32 V as ``vbdac`` comes up.
+     - serious
+     - Supply order stated, circuit unchanged.
+     - No bench ramps vddd after vdda.

@@ -37,8 +37,8 @@ xsteern7 sinkn d7b tail7 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps
 * 3.3 V cascodes to the fold nodes, each with a bleed
 * The bleed keeps its cascode conducting, so sinkp and sinkn sit at vbnc less one Vgs, about 0.5 V,
 * even while the fold nodes are high at power-up. It also takes the charge that the units' channels
-* push into the tails as vbdac rises, which would otherwise lift the floating tails past the core
-* devices' rating. About 0.36 uA a side, from the sink bias, which settles before vbdac.
+* push through the steering switches as vbdac rises, which would otherwise lift the tails past the
+* core devices' rating. About 0.36 uA a side, from the sink bias, which settles before vbdac.
 xcasp foldp vbnc sinkp vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xcasn foldn vbnc sinkn vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xbleedp sinkp vbn vss vss sg13_hv_nmos w=1u l=12u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

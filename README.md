@@ -37,8 +37,8 @@ the trim step is a ratio of matched parts and holds when the temperature moves a
 | `rst_n` | in | vddd | reset, low active; its release starts the calibration |
 | `ready` | out | vddd | high once the calibration is done, 74 cycles after reset release |
 | `iref` | in | vdda | 10 uA reference current into the block; the pin sits at 1.853 V (tt), 2.031 V (slow_cold) and 1.627 V (fast_hot), so a PMOS mirror on vdda feeds it (calibration bench, signoff sim, 2026-12-25) |
-| `vdda`, `vss` | supply | | 3.3 V analog supply (3.0 to 3.6 V) and ground; vdda must ramp from zero in 1 us or more, because a faster edge lifts the DAC's core-device tails above 1.32 V for a moment |
-| `vddd` | supply | | 1.2 V core supply of the calibration logic and the DAC's steering switches (1.08 to 1.32 V) |
+| `vdda`, `vss` | supply | | 3.3 V analog supply (3.0 to 3.6 V) and ground; vdda must ramp from zero in 1 us or more, with vddd already up or ramping with it, because a faster edge lifts the DAC's core-device tails above 1.32 V for a moment |
+| `vddd` | supply | | 1.2 V core supply of the calibration logic and the DAC's steering switches (1.08 to 1.32 V). vddd must reach its level no later than vdda. While vddd is low, the DAC's steering switches are off and its tails float, and a vddd that comes up after vdda lets them rise far above 1.32 V as vbdac comes up |
 
 ## Results
 
