@@ -40,11 +40,11 @@ build/cosim/lausc_cal_cosim.so: rtl/lausc_cal.sv rtl/lausc_cal_cosim.sv tools/bu
 test: deps
 	$(PYTHON) -m pytest -v tests
 
-sim: deps cosim
+sim: deps cosim extract
 	signoff sim $(CONFIG) step --corner tt
 	$(PYTHON) tools/plot_step.py build/signoff/lausc.sim.step/spec/step/tt doc/step_response.png
 
-signoff: cosim
+signoff: cosim extract
 	signoff run $(CONFIG)
 
 clean:
