@@ -173,6 +173,17 @@ The corner and the gain agree to the digits printed, and the offset within 0.000
 CI
 --
 
+The ``.ci/run`` of commit 4fff2e6 (2026-12-27, a clean clone with an empty HOME, 8 cores, nothing else
+running), which changes the documents and a comment alone, gave the same two tables, the same two
+verdicts and the same 18,663,657 iterations as that of effb74e, but took 6,058 s, 101 minutes, over
+the 100 minutes allowed for it and 19 minutes inside CI's limit. Its machine is slower. The 32
+whole-circuit runs took 44,941 s of analysis, 2.41 ms an iteration against 1.33 ms, and 5.5 to 5.9 s
+a cycle in the calibration deck against 3.2 to 3.5 s. The sign-off of ``signoff/lausc.toml`` took
+5,969 s, against 5,618 s for that analysis spread evenly over the 8 cores, so the queue adds little
+and only fewer iterations or cheaper ones would shorten the run. The step deck at tt, run alone on
+the same machine by ``make sim`` (commit ca662b3), took 450,100 iterations and 865.5 s of analysis,
+1.92 ms an iteration, so the machine is slower even with one run on it.
+
 The ``.ci/run`` of commit effb74e (2026-12-26, a clean clone with an empty HOME, 8 cores, nothing else
 running) took 3,376 s, 56 minutes, inside the 100 minutes allowed for it. ``signoff/lausc.toml`` ended
 SIGNOFF OPEN after 3,319 s of simulation, with every whole-circuit run at its end and every row met
@@ -184,9 +195,10 @@ e0518e4, on the same netlists, gave the same table and the same 18,663,657 itera
 and ended with the same two verdicts.
 
 The part still to come adds a transistor step run of at most 80 cycles to the model bench at each
-corner, with the logic pins of ``lausc_analog`` driven statically: about 800 s of analysis at this
-run's 3.4 s a cycle, some 2 to 5 minutes once packed on the 8 cores beside the calibration samples,
-which leaves the finished project near 60 minutes on this machine.
+corner, with the logic pins of ``lausc_analog`` driven statically. That is about 800 s of analysis at
+effb74e's 3.4 s a cycle and 1,440 s at 4fff2e6's 6.0 s, some 2 to 6 minutes once packed on the 8
+cores beside the calibration samples. The finished project then lands near 60 minutes on the machine
+of effb74e and near 105 minutes on that of 4fff2e6, inside CI's 120 minutes but over the 100 allowed.
 
 Before the drawn core
 ~~~~~~~~~~~~~~~~~~~~~

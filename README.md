@@ -46,7 +46,9 @@ The figures below come from the `.ci/run` of commit effb74e on 2026-12-26, run o
 empty HOME, from its `build/signoff/lausc/spec/table.md` and `build/signoff/lausc_core/spec/table.md`.
 That run took 3,376 s (56 minutes). `signoff/lausc.toml` ended SIGNOFF OPEN and
 `signoff/lausc_core.toml` SIGNOFF PASS. The `.ci/run` of e0518e4, which shares the hold-phase loop between
-`ota_loop` and `core_loop`, gave the same two tables in 3,387 s. Every bench simulates the OTA and its CMFB from the extracted
+`ota_loop` and `core_loop`, gave the same two tables in 3,387 s. The `.ci/run` of 4fff2e6, which
+changes the documents and one comment alone, gave the same two tables and iteration counts in 6,058 s,
+on a machine that took 2.41 ms an iteration against 1.33 ms (`doc/simulation_cost.rst`). Every bench simulates the OTA and its CMFB from the extracted
 layout of `lausc_core`, and every other block from its schematic, with junction areas and estimated
 wire loads. signoff calls a figure "met on the schematic" when any block of its bench is a schematic,
 so in the first table that wording covers the extracted core too. The second table is on the drawn
