@@ -144,6 +144,12 @@ The start-up bench stops on the core's schematic without wiring
    the extracted core, which carries its wiring, so the schematic alone is no longer a netlist that is
    signed off.
 
+make sim stopped at once in a fresh clone
+   Every bench simulates the extracted core, but the ``sim`` and ``signoff`` targets built only the
+   co-simulation library, so ``make sim`` alone found no ``build/pex/lausc_core.spice`` and measured
+   nothing. CI did not show it, because ``.ci/run`` runs ``make all`` first. Both targets now build
+   ``extract`` first, and ``make sim`` in a fresh clone gives 9.2736 kHz at tt (commit ca662b3).
+
 Calibration logic and co-simulation
 -----------------------------------
 
