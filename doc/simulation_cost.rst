@@ -182,7 +182,10 @@ a cycle in the calibration deck against 3.2 to 3.5 s. The sign-off of ``signoff/
 5,969 s, against 5,618 s for that analysis spread evenly over the 8 cores, so the queue adds little
 and only fewer iterations or cheaper ones would shorten the run. The step deck at tt, run alone on
 the same machine by ``make sim`` (commit ca662b3), took 450,100 iterations and 865.5 s of analysis,
-1.92 ms an iteration, so the machine is slower even with one run on it.
+1.92 ms an iteration, so the machine is slower even with one run on it. The ``.ci/run`` of db78c2f,
+which adds the ``ci_time`` row to ``signoff/pending`` and changes two make targets that CI does not
+call, gave the same tables, verdicts and iterations on the same machine in 6,346 s, 106 minutes, with
+46,615 s of analysis, 2.50 ms an iteration.
 
 The ``.ci/run`` of commit effb74e (2026-12-26, a clean clone with an empty HOME, 8 cores, nothing else
 running) took 3,376 s, 56 minutes, inside the 100 minutes allowed for it. ``signoff/lausc.toml`` ended
